@@ -1,0 +1,120 @@
+Row template
+============
+
+Every row cell of ephemeris-link is built on one template. It is taller than
+the kit's 3.78 um rows because each NMOS group sits in a closed ptap1 ring and
+each PMOS group in a closed ntap1 ring. The same numbers are held in
+``gen/src/row_template.hpp``, which the generator and the site LEF are built
+from, and the header's static checks stop the build if a rule value and the
+template disagree. Rule names are those of the SG13G2 Layout Rules.
+
+Row and site
+------------
+
+=========================  =====================================================
+Item                       Value
+=========================  =====================================================
+Height                     14 tracks of 0.42 um = 5.88 um
+Site                       ``eph_core``, 0.48 um by 5.88 um, CLASS CORE, SYMMETRY Y
+Cell width                 a whole number of sites
+Supply rails               Metal1, 0.44 um wide, VSS centred on y = 0, VDD on y = 5.88 um
+Cell symmetry              X and Y, so rows are flipped to share rails
+=========================  =====================================================
+
+The site has its own LEF, ``lef/eph_core.lef``. Our rows never hold a kit cell,
+since the kit's 3.78 um site does not abut this one.
+
+Tie rings
+---------
+
+The ring sides along the rails lie under the rails and are shared with the
+flipped row. The sides across the row lie inside the cell with their outer
+edge on the cell boundary, so two neighbours merge their sides into one.
+
+=============================  ===========================================================
+Item                           Value
+=============================  ===========================================================
+Side along a rail              Activ 0.30 um wide (Cnt.a plus Cnt.c on each side), centred on the rail
+Rail contacts                  one Cont per site, centred in the site, under both rails
+Side across the row            Activ 0.15 um wide (Act.a), 0.30 um once merged with a neighbour
+ptap1 inner side               Activ from y = 2.55 to 2.70 um, NW.f below the NWell edge
+ntap1 inner side               Activ from y = 3.18 to 3.33 um, NW.e above the NWell edge
+=============================  ===========================================================
+
+The inner sides carry no contact, so no Metal1 is needed across the middle of
+the cell and all the pin tracks stay free. Every point of a ring lies well
+within LU.d1 and LU.d of a rail contact.
+
+Wells and implants
+------------------
+
+=============================  ===========================================================
+Item                           Value
+=============================  ===========================================================
+NWell                          y = 2.94 um (half height) to 6.27 um, 0.24 um past each cell side (NW.e)
+pSD over the ptap1 ring        pSD.c1 (0.03 um) outward, 0.15 um inward beyond the ring Activ
+pSD of a PMOS group            fills the ntap1 ring's hole, 0.09 um from the ring Activ
+=============================  ===========================================================
+
+The NWell runs 0.39 um past the top edge, where it merges with the NWell of the
+flipped row above. A lone ring side of 0.15 um with pSD.c1 on both sides would
+give pSD only 0.21 um wide, below pSD.a (0.31 um). The pSD is therefore carried
+0.15 um inward, to 0.33 um. This pSD then sets the NMOS region through pSD.d and
+pSD.j, as the next table shows. The PMOS pSD keeps 0.09 um (Cnt.g1) from the
+ntap1 Activ, more than pSD.d1 asks, so that it also clears the rail contacts.
+
+Device regions
+--------------
+
+The generator places transistors only inside these regions and refuses any
+other place with the name of the rule that it would break. x is measured from
+the nearer cell side.
+
+==========================  ======================  ======================  ==========================
+Region                      Activ from the side     gate from the side      gates in y
+==========================  ======================  ======================  ==========================
+NMOS, in the ptap1 ring     0.48 um (pSD.d)         0.60 um (pSD.j)         0.48 to 2.10 um (pSD.j)
+PMOS, in the ntap1 ring     0.42 um (pSD.c)         0.54 um (pSD.i)         3.72 to 5.34 um (pSD.i)
+==========================  ======================  ======================  ==========================
+
+Each gate's contact lies on its inner side, above an NMOS and below a PMOS. Its
+poly keeps Gat.d from the inner ring side, so the NMOS poly ends by 2.48 um and
+the PMOS poly starts at 3.40 um. A single finger can therefore be up to
+1.55 um wide in the NMOS region and 1.49 um in the PMOS region, after the
+0.21 um gap between the gate contact and the Activ.
+
+Pin tracks
+----------
+
+=========================  ===========================================================
+Item                       Value
+=========================  ===========================================================
+Metal1 tracks              y = 0.84 to 5.04 um on the 0.42 um grid
+Metal2 tracks              x = 0.24 um + n times 0.48 um, the centre of each site
+Pins                       Metal1 strips 0.26 um wide, centred on a Metal2 track
+=========================  ===========================================================
+
+The Metal1 tracks at 0.42 and 5.46 um are left out because a 0.16 um wire there
+would lie 0.12 um from a rail, short of M1.b. The plan puts the Metal2 tracks
+on the 0.48 um grid. We keep that pitch but centre the tracks in the sites.
+With the pSD carried inward from the ring sides, a one-finger inverter of four
+sites cannot put both its drain column and its gate contact on multiples of
+0.48 um without its Activ coming closer to that pSD than pSD.d allows. A track
+at a site centre stays on a track when the cell is flipped.
+
+Bias track
+----------
+
+CML cells take VBN on Metal3, 0.2 um wide, centred on y = 2.94 um, ending
+0.105 um short of each cell side. Two abutted ends are then 0.21 um apart, the
+Mn.b space, so abutment never joins the VBN nets of two cells and the router
+connects them where it should. The track leaves 0.22 um to the Metal3 tracks on
+either side.
+
+Example
+-------
+
+eph_inv_x1 is four sites wide (1.92 um, 11.29 um\ :sup:`2`). Its NMOS is
+0.74/0.13 um with Activ from x = 0.54 to 1.35 um, and its PMOS is 1.12/0.13 um
+at the same x. The drains share the Y pin on the Metal2 track at x = 1.20 um and
+both gate contacts sit on the A pin at x = 0.72 um.

@@ -1,0 +1,22 @@
+// Cell descriptions of the library
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "../src/layout.hpp"
+
+namespace eph::cells {
+
+struct Entry {
+    const char* name;
+    const char* source;  // the description's file, named in the LEF header
+    BuiltCell (*build)();
+};
+
+BuiltCell eph_inv_x1();
+BuiltCell eph_tap();
+
+const std::vector<Entry>& library();
+
+}  // namespace eph::cells

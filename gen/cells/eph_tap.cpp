@@ -1,0 +1,13 @@
+// Well and substrate tie: the template's rings and rail contacts, no devices
+#include "cells.hpp"
+
+namespace eph::cells {
+
+BuiltCell eph_tap() {
+    CellBuilder cell("eph_tap", 2, "CORE WELLTAP");
+    cell.port("VDD", Direction::inout, Use::power);
+    cell.port("VSS", Direction::inout, Use::ground);
+    return cell.finish();
+}
+
+}  // namespace eph::cells

@@ -1,0 +1,13 @@
+#include "cells.hpp"
+
+namespace eph::cells {
+
+const std::vector<Entry>& library() {
+    static const std::vector<Entry> entries{
+        {"eph_inv_x1", "gen/cells/eph_inv_x1.cpp", eph_inv_x1},
+        {"eph_tap", "gen/cells/eph_tap.cpp", eph_tap},
+    };
+    return entries;
+}
+
+}  // namespace eph::cells

@@ -1,0 +1,213 @@
+#include "layout.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <sstream>
+
+namespace eph {
+
+using namespace sg13g2;
+
+namespace {
+
+std::string at(const Rect& r) {
+    std::ostringstream text;
+    text << "(" << microns(r.x0) << ", " << microns(r.y0) << ") to (" << microns(r.x1) << ", " << microns(r.y1) << ")";
+    return text.str();
+}
+
+Nm down_to_grid(Nm value) {
+    return value - ((value % Grid.value) + Grid.value) % Grid.value;
+}
+
+// Contacts in a column of Activ, centred, as many as Cnt.b allows
+std::vector<Rect> contact_column(Nm x, Nm y0, Nm y1) {
+    const Nm room = y1 - y0 - 2 * Cntc.value;
+    const Nm count = (room + Cntb.value) / (Cnta.value + Cntb.value);
+    std::vector<Rect> contacts;
+    if (count < 1) return contacts;
+    const Nm used = count * Cnta.value + (count - 1) * Cntb.value;
+    Nm y = y0 + Cntc.value + down_to_grid((room - used) / 2);
+    for (Nm i = 0; i < count; ++i, y += Cnta.value + Cntb.value) contacts.push_back({x, y, x + Cnta.value, y + Cnta.value});
+    return contacts;
+}
+
+// Metal1 over the gate contact keeps M1.b from the source and drain metal
+// below it, whose end caps stop M1.c1 past the last contact.
+constexpr Nm gate_contact_gap = M1b.value + 2 * M1c1.value - Cntc.value;
+static_assert(gate_contact_gap >= Cnte.value, "Cnt.e");
+
+}  // namespace
+
+std::string microns(Nm value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f", static_cast<double>(value) / 1000.0);
+    std::string s(text);
+    while (s.back() == '0') s.pop_back();
+    if (s.back() == '.') s.pop_back();
+    return s == "-0" ? "0" : s;
+}
+
+CellBuilder::CellBuilder(std::string name, int sites, std::string lef_class) {
+    if (sites < 1) throw LayoutError(name + ": a cell needs at least one site");
+    built_.cell.name = std::move(name);
+    built_.cell.width = sites * row::site;
+    built_.cell.height = row::height;
+    built_.lef_class = std::move(lef_class);
+    frame();
+}
+
+void CellBuilder::frame() {
+    using namespace row;
+    Cell& c = built_.cell;
+    const Nm w = c.width;
+    const Nm h = c.height;
+
+    c.add(PrBoundary, {0, 0, w, h});
+
+    // Rails
+    pin("VSS", {0, -rail_width / 2, w, rail_width / 2});
+    pin("VDD", {0, h - rail_width / 2, w, h + rail_width / 2});
+
+    // ptap1 ring around the NMOS region
+    const Nm tie = rail_tie_width / 2;
+    c.add(Activ, {0, -tie, w, tie}, "VSS");
+    c.add(Activ, {0, -tie, ring_side, ptap_inner_top}, "VSS");
+    c.add(Activ, {w - ring_side, -tie, w, ptap_inner_top}, "VSS");
+    c.add(Activ, {0, ptap_inner_bottom, w, ptap_inner_top}, "VSS");
+    const Nm out = pSDc1.value;
+    const Nm in = ring_side + psd_inward;
+    c.add(pSD, {-out, -tie - out, w + out, tie + out});
+    c.add(pSD, {-out, -tie - out, in, ptap_inner_top + out});
+    c.add(pSD, {w - in, -tie - out, w + out, ptap_inner_top + out});
+    c.add(pSD, {-out, ptap_inner_bottom - psd_inward, w + out, ptap_inner_top + out});
+
+    // ntap1 ring around the PMOS region
+    c.add(Activ, {0, h - tie, w, h + tie}, "VDD");
+    c.add(Activ, {0, ntap_inner_bottom, ring_side, h + tie}, "VDD");
+    c.add(Activ, {w - ring_side, ntap_inner_bottom, w, h + tie}, "VDD");
+    c.add(Activ, {0, ntap_inner_bottom, w, ntap_inner_top}, "VDD");
+    c.add(NWell, {-nwell_side_overhang, nwell_bottom, w + nwell_side_overhang, nwell_top}, "VDD");
+
+    // Tie contacts under both rails, one per site
+    for (Nm x = tie_contact_x; x < w; x += site) {
+        c.add(Cont, {x, -Cnta.value / 2, x + Cnta.value, Cnta.value / 2}, "VSS");
+        c.add(Cont, {x, h - Cnta.value / 2, x + Cnta.value, h + Cnta.value / 2}, "VDD");
+    }
+}
+
+void CellBuilder::port(const std::string& name, Direction direction, Use use) {
+    built_.ports.push_back({name, direction, use});
+    built_.cell.ports.push_back(name);
+}
+
+void CellBuilder::metal(const Layer& layer, const Rect& rect, const std::string& net) {
+    if (rect.width() < M1a.value || rect.height() < M1a.value)
+        throw LayoutError(built_.cell.name + ": " + layer.name + " at " + at(rect) + " is narrower than " + M1a.name);
+    built_.cell.add(layer, rect, net);
+}
+
+void CellBuilder::pin(const std::string& net, const Rect& rect) {
+    metal(Metal1, rect, net);
+    built_.cell.add(Metal1Pin, rect, net);
+    built_.cell.labels.push_back({Metal1Text, {rect.centre_x() - rect.centre_x() % Grid.value, rect.centre_y() - rect.centre_y() % Grid.value}, net});
+}
+
+void CellBuilder::check_region(const Mos& d, const Rect& activ, const std::vector<Rect>& gates, const Rect& poly_bar) const {
+    using namespace row;
+    const Nm w = built_.cell.width;
+    const std::string where = built_.cell.name + ": " + d.name + " ";
+    const Rect gate_span = span(gates.front(), gates.back());
+    auto refuse = [&](const std::string& what, const Rule& rule) {
+        throw LayoutError(where + what + " breaks " + rule.name + " against the tie ring's pSD");
+    };
+    if (d.channel == Channel::n) {
+        if (activ.x0 < nmos_activ_x_margin || activ.x1 > w - nmos_activ_x_margin) refuse("Activ at " + at(activ), pSDd);
+        if (gate_span.x0 < nmos_gate_x_margin || gate_span.x1 > w - nmos_gate_x_margin) refuse("gate at " + at(gate_span), pSDj);
+        if (activ.y0 < nmos_gate_bottom || activ.y1 > nmos_gate_top) refuse("gate at " + at(gate_span), pSDj);
+        if (poly_bar.y1 > nmos_poly_top) throw LayoutError(where + "gate contact at " + at(poly_bar) + " breaks Gat.d to the ring");
+    } else {
+        if (activ.x0 < pmos_activ_x_margin || activ.x1 > w - pmos_activ_x_margin) refuse("Activ at " + at(activ), pSDc);
+        if (gate_span.x0 < pmos_gate_x_margin || gate_span.x1 > w - pmos_gate_x_margin) refuse("gate at " + at(gate_span), pSDi);
+        if (activ.y0 < pmos_gate_bottom || activ.y1 > pmos_gate_top) refuse("gate at " + at(gate_span), pSDi);
+        if (poly_bar.y0 < pmos_poly_bottom) throw LayoutError(where + "gate contact at " + at(poly_bar) + " breaks Gat.d to the ring");
+    }
+}
+
+PlacedMos CellBuilder::mos(const Mos& d) {
+    if (d.fingers < 1) throw LayoutError(built_.cell.name + ": " + d.name + " has no finger");
+    if (d.length < Gata.value) throw LayoutError(built_.cell.name + ": " + d.name + " is shorter than " + Gata.name);
+    if (d.width < 2 * Cntc.value + Cnta.value) throw LayoutError(built_.cell.name + ": " + d.name + " is too narrow for a contact (Cnt.c)");
+
+    // Columns and gates along x
+    const Nm pitch = Cnta.value + 2 * Cntf.value + d.length;
+    const Nm activ_width = 2 * Cntc.value + Cnta.value + d.fingers * pitch;
+    PlacedMos placed;
+    placed.activ = {d.x, d.y, d.x + activ_width, d.y + d.width};
+    std::vector<Nm> columns;
+    for (int i = 0; i <= d.fingers; ++i) columns.push_back(d.x + Cntc.value + i * pitch);
+    for (int i = 0; i < d.fingers; ++i) {
+        const Nm gx = columns[i] + Cnta.value + Cntf.value;
+        placed.gates.push_back({gx, d.y, gx + d.length, d.y + d.width});
+    }
+
+    // Gate contact and the poly bar on the inner side
+    const bool above = d.channel == Channel::n;
+    const Nm contact_y0 = above ? d.y + d.width + gate_contact_gap : d.y - gate_contact_gap - Cnta.value;
+    const Rect gate_contact{d.gate_contact_x - Cnta.value / 2, contact_y0, d.gate_contact_x + Cnta.value / 2, contact_y0 + Cnta.value};
+    const Rect pad = gate_contact.grown(Cntd.value);
+    const Rect bar{std::min(pad.x0, placed.gates.front().x0), pad.y0, std::max(pad.x1, placed.gates.back().x1), pad.y1};
+    check_region(d, placed.activ, placed.gates, bar);
+
+    Cell& c = built_.cell;
+    c.add(Activ, placed.activ);
+    for (const Rect& g : placed.gates) {
+        const Rect poly = above ? Rect{g.x0, g.y0 - Gatc.value, g.x1, bar.y0} : Rect{g.x0, bar.y1, g.x1, g.y1 + Gatc.value};
+        c.add(GatPoly, poly, d.gate);
+    }
+    c.add(GatPoly, bar, d.gate);
+    c.add(Cont, gate_contact, d.gate);
+    placed.gate_metal = gate_contact.grown(M1c1.value);
+    metal(Metal1, placed.gate_metal, d.gate);
+
+    // Source and drain columns, each under a Metal1 strip with end caps
+    built_.gate_area_nm2[d.gate] += d.fingers * d.width * d.length;
+    for (std::size_t i = 0; i < columns.size(); ++i) {
+        const std::string& net = i % 2 ? d.drain : d.source;
+        const Nm left = i == 0 ? placed.activ.x0 : placed.gates[i - 1].x1;
+        const Nm right = i == columns.size() - 1 ? placed.activ.x1 : placed.gates[i].x0;
+        built_.diffusion_area_nm2[net] += (right - left) * d.width;
+        const auto contacts = contact_column(columns[i], d.y, d.y + d.width);
+        for (const Rect& contact : contacts) c.add(Cont, contact, net);
+        const Rect strip{columns[i] - M1c.value, contacts.front().y0 - M1c1.value, columns[i] + Cnta.value + M1c.value, contacts.back().y1 + M1c1.value};
+        metal(Metal1, strip, net);
+        (i % 2 ? placed.drain_metal : placed.source_metal).push_back(strip);
+    }
+
+    if (d.channel == Channel::p) has_pmos_ = true;
+    built_.devices.push_back(d);
+    return placed;
+}
+
+BuiltCell CellBuilder::finish() {
+    using namespace row;
+    Cell& c = built_.cell;
+    const Nm w = c.width;
+
+    // pSD of the PMOS group fills the ntap1 ring's hole
+    if (has_pmos_) c.add(pSD, {pmos_psd_x_margin, pmos_psd_bottom, w - pmos_psd_x_margin, pmos_psd_top});
+
+    // Inner metal keeps half of M1.b from each cell side, so neighbours abut
+    for (const Shape& s : c.shapes) {
+        if (!(s.layer == Metal1) || s.net == "VDD" || s.net == "VSS") continue;
+        if (s.rect.x0 < M1b.value / 2 || s.rect.x1 > w - M1b.value / 2)
+            throw LayoutError(c.name + ": Metal1 of " + s.net + " at " + at(s.rect) + " is nearer a cell side than half of M1.b");
+    }
+    for (const Port& p : built_.ports) {
+        const bool drawn = std::any_of(c.shapes.begin(), c.shapes.end(), [&](const Shape& s) { return s.layer == Metal1Pin && s.net == p.name; });
+        if (!drawn) throw LayoutError(c.name + ": port " + p.name + " has no pin shape");
+    }
+    return built_;
+}
+
+}  // namespace eph

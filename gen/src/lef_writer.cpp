@@ -1,0 +1,109 @@
+#include "lef_writer.hpp"
+
+#include <cstdio>
+
+namespace eph {
+
+using namespace sg13g2;
+
+namespace {
+
+const char* direction_of(Direction d) {
+    switch (d) {
+        case Direction::input: return "INPUT";
+        case Direction::output: return "OUTPUT";
+        case Direction::inout: return "INOUT";
+    }
+    return "INOUT";
+}
+
+const char* use_of(Use u) {
+    switch (u) {
+        case Use::signal: return "SIGNAL";
+        case Use::power: return "POWER";
+        case Use::ground: return "GROUND";
+    }
+    return "SIGNAL";
+}
+
+bool is_metal(const Layer& layer) {
+    return layer == Metal1 || layer == Metal2 || layer == Metal3;
+}
+
+std::string area_um2(Nm nm2) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f", static_cast<double>(nm2) / 1e6);
+    return text;
+}
+
+void rects(std::ostream& out, const Cell& cell, const std::string& indent, bool (*wanted)(const Shape&, const std::string&),
+           const std::string& net) {
+    for (const Layer& layer : {Metal1, Metal2, Metal3}) {
+        bool named = false;
+        for (const Shape& s : cell.shapes) {
+            if (!(s.layer == layer) || !wanted(s, net)) continue;
+            if (!named) out << indent << "LAYER " << layer.name << " ;\n";
+            named = true;
+            out << indent << "  RECT " << microns(s.rect.x0) << " " << microns(s.rect.y0) << " " << microns(s.rect.x1) << " "
+                << microns(s.rect.y1) << " ;\n";
+        }
+    }
+}
+
+void header(std::ostream& out) {
+    out << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
+}
+
+}  // namespace
+
+void write_site_lef(std::ostream& out) {
+    out << "# Written by gen/ephgen from gen/src/row_template.hpp. Rebuild with make cells.\n";
+    header(out);
+    out << "SITE eph_core\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE " << microns(row::site) << " BY " << microns(row::height)
+        << " ;\nEND eph_core\n\nEND LIBRARY\n";
+}
+
+void write_cell_lef(std::ostream& out, const BuiltCell& built, const std::string& source) {
+    const Cell& cell = built.cell;
+    out << "# Written by gen/ephgen from " << source << ". Rebuild with make cells.\n";
+    header(out);
+    out << "MACRO " << cell.name << "\n";
+    out << "  CLASS " << built.lef_class << " ;\n";
+    out << "  ORIGIN 0 0 ;\n";
+    out << "  FOREIGN " << cell.name << " 0 0 ;\n";
+    out << "  SIZE " << microns(cell.width) << " BY " << microns(cell.height) << " ;\n";
+    out << "  SYMMETRY X Y ;\n";
+    out << "  SITE eph_core ;\n";
+
+    for (const Port& port : built.ports) {
+        out << "  PIN " << port.name << "\n";
+        out << "    DIRECTION " << direction_of(port.direction) << " ;\n";
+        out << "    USE " << use_of(port.use) << " ;\n";
+        if (port.use != Use::signal) out << "    SHAPE ABUTMENT ;\n";
+        if (port.direction == Direction::input && built.gate_area_nm2.count(port.name))
+            out << "    ANTENNAGATEAREA " << area_um2(built.gate_area_nm2.at(port.name)) << " ;\n";
+        if (port.direction == Direction::output && built.diffusion_area_nm2.count(port.name))
+            out << "    ANTENNADIFFAREA " << area_um2(built.diffusion_area_nm2.at(port.name)) << " ;\n";
+        out << "    PORT\n";
+        rects(out, cell, "      ", [](const Shape& s, const std::string& net) { return is_metal(s.layer) && s.net == net; }, port.name);
+        out << "    END\n";
+        out << "  END " << port.name << "\n";
+    }
+
+    // Obstructions: metal on inner nets
+    std::string ports = " ";
+    for (const Port& port : built.ports) ports += port.name + " ";
+    bool inner = false;
+    for (const Shape& s : cell.shapes)
+        if (is_metal(s.layer) && ports.find(" " + s.net + " ") == std::string::npos) inner = true;
+    if (inner) {
+        out << "  OBS\n";
+        rects(out, cell, "    ", [](const Shape& s, const std::string& names) {
+            return is_metal(s.layer) && names.find(" " + s.net + " ") == std::string::npos;
+        }, ports);
+        out << "  END\n";
+    }
+    out << "END " << cell.name << "\n\nEND LIBRARY\n";
+}
+
+}  // namespace eph

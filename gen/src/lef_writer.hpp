@@ -1,0 +1,14 @@
+// LEF abstracts from the same geometry as the GDS
+#pragma once
+
+#include <ostream>
+#include <string>
+
+#include "layout.hpp"
+
+namespace eph {
+
+void write_site_lef(std::ostream& out);
+void write_cell_lef(std::ostream& out, const BuiltCell& built, const std::string& source);
+
+}  // namespace eph

@@ -1,0 +1,143 @@
+// Unit tests of the stream writer and the cell builder
+#include <cmath>
+#include <cstdint>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "../cells/cells.hpp"
+#include "../src/gds_writer.hpp"
+
+using namespace eph;
+
+namespace {
+
+int failures = 0;
+
+void expect(bool condition, const std::string& what) {
+    if (!condition) {
+        ++failures;
+        std::cerr << "FAIL: " << what << "\n";
+    }
+}
+
+template <class Error>
+bool throws(const std::function<void()>& action, const std::string& naming = "") {
+    try {
+        action();
+    } catch (const Error& error) {
+        return naming.empty() || std::string(error.what()).find(naming) != std::string::npos;
+    }
+    return false;
+}
+
+std::string gds_of(const Cell& cell) {
+    std::ostringstream out;
+    write_gds(out, cell, sg13g2::Grid.value);
+    return out.str();
+}
+
+struct Record {
+    unsigned length;
+    unsigned type;
+    std::string data;
+};
+
+std::vector<Record> records(const std::string& bytes) {
+    std::vector<Record> found;
+    std::size_t at = 0;
+    while (at + 4 <= bytes.size()) {
+        const unsigned length = (static_cast<unsigned char>(bytes[at]) << 8) | static_cast<unsigned char>(bytes[at + 1]);
+        const unsigned type = (static_cast<unsigned char>(bytes[at + 2]) << 8) | static_cast<unsigned char>(bytes[at + 3]);
+        if (length < 4 || at + length > bytes.size()) break;
+        found.push_back({length, type, bytes.substr(at + 4, length - 4)});
+        at += length;
+    }
+    return found;
+}
+
+double real8(const std::string& b) {
+    const auto byte = [&](int i) { return static_cast<unsigned char>(b[i]); };
+    std::uint64_t mantissa = 0;
+    for (int i = 1; i < 8; ++i) mantissa = (mantissa << 8) | byte(i);
+    const double value = std::ldexp(static_cast<double>(mantissa), -56) * std::pow(16.0, (byte(0) & 0x7F) - 64);
+    return byte(0) & 0x80 ? -value : value;
+}
+
+Cell one_box(Nm x) {
+    Cell cell;
+    cell.name = "box";
+    cell.add(sg13g2::Metal1, {x, 0, x + 200, 200});
+    return cell;
+}
+
+}  // namespace
+
+int main() {
+    // Grid: 5 nm passes, one step of 1 nm past it is refused
+    expect(!throws<OffGrid>([] { gds_of(one_box(5)); }), "a coordinate on the 5 nm grid is written");
+    expect(throws<OffGrid>([] { gds_of(one_box(6)); }, "off the 5 nm grid"), "a coordinate 1 nm off the grid is refused");
+    expect(throws<OffGrid>([] { gds_of(one_box(-4)); }), "a negative coordinate off the grid is refused");
+    expect(throws<OffGrid>([] {
+        Cell cell = one_box(0);
+        cell.labels.push_back({sg13g2::Metal1Text, {101, 100}, "A"});
+        gds_of(cell);
+    }), "a label off the grid is refused");
+
+    // Stream: records from HEADER to ENDLIB, even lengths, padded strings
+    Cell odd = one_box(0);
+    odd.name = "eph_tap";
+    odd.labels.push_back({sg13g2::Metal1Text, {100, 100}, "VSS"});
+    const std::string bytes = gds_of(odd);
+    const auto found = records(bytes);
+    std::size_t total = 0;
+    for (const auto& r : found) total += r.length;
+    expect(total == bytes.size(), "the records fill the stream");
+    expect(!found.empty() && found.front().type == 0x0002 && found.back().type == 0x0400, "HEADER first and ENDLIB last");
+    bool even = true;
+    for (const auto& r : found) even = even && r.length % 2 == 0;
+    expect(even, "every record length is even");
+    bool padded = false;
+    for (const auto& r : found)
+        if (r.type == 0x0606) padded = r.data == std::string("eph_tap\0", 8);
+    expect(padded, "an odd-length name is padded with one NUL");
+    for (const auto& r : found)
+        if (r.type == 0x1003 && r.data.size() != 8) expect(r.data.size() == 5 * 8, "a boundary has five points, closed");
+    for (const auto& r : found)
+        if (r.type == 0x0305) {
+            expect(r.data.size() == 16, "UNITS holds two reals");
+            expect(std::fabs(real8(r.data.substr(0, 8)) / 1e-3 - 1) < 1e-14, "1e-3 user units per database unit");
+            expect(std::fabs(real8(r.data.substr(8, 8)) / 1e-9 - 1) < 1e-14, "1 nm database unit");
+        }
+
+    // Device regions: on the NMOS margin passes, one grid step past it is refused
+    auto nmos_at = [](Nm x) {
+        CellBuilder cell("probe", 4);
+        cell.mos({"MN0", Channel::n, "Y", "A", "VSS", 740, 130, 1, x, 480, x + 180});
+    };
+    expect(!throws<LayoutError>([&] { nmos_at(row::nmos_activ_x_margin); }), "an NMOS on the region's edge is placed");
+    expect(throws<LayoutError>([&] { nmos_at(row::nmos_activ_x_margin - 5); }, "pSD.d"), "an NMOS 5 nm past the region is refused");
+    auto pmos_top = [](Nm y) {
+        CellBuilder cell("probe", 4);
+        cell.mos({"MP0", Channel::p, "Y", "A", "VDD", 1120, 130, 1, 540, y, 720});
+    };
+    expect(!throws<LayoutError>([&] { pmos_top(row::pmos_gate_top - 1120); }), "a PMOS up to the region's top is placed");
+    expect(throws<LayoutError>([&] { pmos_top(row::pmos_gate_top - 1115); }, "pSD.i"), "a PMOS 5 nm above the region is refused");
+
+    // Library: every cell builds on the site grid with its ports pinned
+    for (const auto& entry : cells::library()) {
+        const BuiltCell built = entry.build();
+        expect(built.cell.width % row::site == 0, std::string(entry.name) + " is a whole number of sites");
+        expect(built.cell.height == row::height, std::string(entry.name) + " has the row height");
+        expect(!throws<OffGrid>([&] { gds_of(built.cell); }), std::string(entry.name) + " is on the grid");
+    }
+
+    if (failures) {
+        std::cerr << failures << " generator test(s) failed\n";
+        return 1;
+    }
+    std::cout << "generator tests passed\n";
+    return 0;
+}

@@ -1,0 +1,59 @@
+# Written by gen/ephgen from gen/cells/eph_inv_x1.cpp. Rebuild with make cells.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO eph_inv_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN eph_inv_x1 0 0 ;
+  SIZE 1.92 BY 5.88 ;
+  SYMMETRY X Y ;
+  SITE eph_core ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.2418 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.59 1.38 0.85 1.64 ;
+        RECT 0.59 3.58 0.85 3.84 ;
+        RECT 0.59 1.38 0.85 3.84 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.6324 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.12 0.55 1.28 1.15 ;
+        RECT 1.12 4.09 1.28 5.03 ;
+        RECT 1.07 0.55 1.33 5.03 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 5.66 1.92 6.1 ;
+        RECT 0.61 4.09 0.77 5.03 ;
+        RECT 0.61 4.09 0.77 5.88 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+        RECT 0.61 0.55 0.77 1.15 ;
+        RECT 0.61 0 0.77 1.15 ;
+    END
+  END VSS
+END eph_inv_x1
+
+END LIBRARY

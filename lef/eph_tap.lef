@@ -1,0 +1,33 @@
+# Written by gen/ephgen from gen/cells/eph_tap.cpp. Rebuild with make cells.
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO eph_tap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN eph_tap 0 0 ;
+  SIZE 0.96 BY 5.88 ;
+  SYMMETRY X Y ;
+  SITE eph_core ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 5.66 0.96 6.1 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 0.96 0.22 ;
+    END
+  END VSS
+END eph_tap
+
+END LIBRARY
