@@ -2,8 +2,10 @@
 SHELL := /bin/bash
 BUILD := build
 EPHGEN := $(BUILD)/gen/ephgen
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all cells generator update-lef test signoff clean
+.PHONY: all cells generator update-lef test test-gds check-hardening signoff clean
 
 all: cells
 
@@ -18,8 +20,22 @@ cells: generator
 update-lef: cells
 	cp $(BUILD)/lef/*.lef lef/
 
-test: generator
+# Python packages of our own checks, pinned
+$(VENV)/ready: tests/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r tests/requirements.txt
+	touch $@
+
+test: cells $(VENV)/ready
 	$(MAKE) -C gen BUILD=../$(BUILD)/gen test
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m checks.hardening
+
+test-gds: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests/test_gds.py
+
+check-hardening: $(VENV)/ready
+	$(PYTHON) -m checks.hardening
 
 signoff: cells
 	signoff run signoff/eph.toml

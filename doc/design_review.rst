@@ -3,6 +3,115 @@ Design review findings
 
 This table follows the findings on the architecture plan and what the project
 does about each. A finding is closed only by the test or run that it names.
+Where that test comes with a part that is not built yet, the row names the
+part, and the part's items stand in ``signoff/pending``.
+
+Findings R1 to R12
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 9 28 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - A resistor bias drew 124 uA and swung 199.6 mV at ss, and about
+       370 uA at ff, 1.32 V and -55 C.
+     - serious
+     - eph_cmlbias as a replica-bias loop, and band rows swept over every
+       PVT point.
+     - The bias benches for tail_current, bias_fanout, bias_start and
+       bias_stability, which come with eph_cmlbias.
+   * - R2
+     - The self-cascode tail of 8/0.13 over 8/0.5 um had no knee near 0.2 V
+       and left 27 mV of margin at ss.
+     - serious
+     - The knee is defined in the specification and the stack is sized from a
+       swept I-V curve.
+     - The tail-stack study and the headroom bench (tail_margin), which come
+       with eph_cmlbias and eph_cmllat.
+   * - R3
+     - The headroom budget took 0.45 V for VGS and the wrong chain, and came
+       out 140 mV short at ss.
+     - serious
+     - The chain V_tail = VDD - I R_CM - VGS_clk with VGS from the models, and
+       a replica of the whole series stack.
+     - The tail-stack study with its headroom table, which comes with
+       eph_cmlbias.
+   * - R4
+     - 20 fC on the shared VBN dropped all eight tails below the swing floor
+       for about 1 ns, and no study struck VBN.
+     - serious
+     - A local rppd and MOS filter on VBN in every CML cell, and a VBN strike
+       on an eph_cmlbias with eight loads.
+     - The qcrit_bias and qcrit_bias_held_state rows of the critical-charge
+       study, which comes after eph_cmllat.
+   * - R5
+     - Both readers accept a string record without its pad byte, so the
+       cross-read misses the commonest writer slip.
+     - serious
+     - A strict record walker, named reader failures, and a failure for a
+       configured cell with no GDS.
+     - ``tests/test_gds.py`` and ``tests/test_gds_records.py`` in every CI
+       run, and the planted fault gds_odd_string, which signoff's faults
+       check shows the walker catching.
+   * - R6
+     - The divide-by-two swung 151 mV at 4 GHz and 52 mV with 20 fF at ss.
+     - serious
+     - The toggle rate is defined with the 200 mV floor and one m2c input and
+       20 fF per output.
+     - The toggle bench (toggle_rate), which comes with eph_cmlmsff.
+   * - R7
+     - The first latch sizes gave 8.9 fC of critical charge at ss.
+     - serious
+     - A hold pair as wide as the clock pair and about 30 fF per output.
+     - The qcrit_latch and qcrit_latch_swept rows, which come with eph_cmllat
+       and the critical-charge study.
+   * - R8
+     - The plan's CI came to at least 80 minutes on two cores.
+     - serious
+     - Run counts set the budget, and every step measures its own time.
+     - ``.ci/run`` prints the time of each step, and ``doc/ci_budget.rst``
+       records the measured times. The characterisation and study budgets
+       are measured when ``char/`` and the study exist.
+   * - R9
+     - A full-width 0.3 um VBN strip ends on the cell sides and shorts the
+       VBN nets of abutted cells.
+     - moderate
+     - VBN is 0.2 um wide and stops 0.105 um short of each side.
+     - The template header's static check that two abutted ends keep Mn.b.
+       signoff's lef and abutment checks on a cell with the track come with
+       eph_c2m_x1.
+   * - R10
+     - OpenROAD may buffer a CML or bias net with a CMOS cell, and the routed
+       LVS still passes.
+     - moderate
+     - The block flow marks the CML nets and VBN dont_touch, runs no clock
+       tree on them and fails if an instance is added.
+     - The demonstrator block flow, which comes after the remaining row
+       cells.
+   * - R11
+     - A VDD/2 criterion saw a CML sign flip at 34 fC only from 88 fC.
+     - moderate
+     - CML nodes are judged by the sign of the differential value at the next
+       sampling edge.
+     - The critical-charge study, which comes after eph_cmllat.
+   * - R12
+     - One distance per pair passes a multi-finger pair with most of its drain
+       area 1 to 3 um away, and a detector that finds no pair passes.
+     - moderate
+     - Rule 2 for every drain stripe, pairs from the CDL, and a failure when
+       the count differs from the GDS.
+     - The rule-2 check and the pair_spacing bench, which come with
+       eph_m2c_x1.
+
+Hardening rules 1 and 3, which the review assumed, are read back from every
+built GDS by ``checks/hardening.py`` in each CI run, and the planted fault
+ring_gap shows that check catching an open ring.
 
 Second review of the plan
 -------------------------

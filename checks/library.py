@@ -1,0 +1,31 @@
+"""The cells that the sign-off configuration lists, and where their views lie."""
+
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "eph.toml"
+
+
+def _config(path=CONFIG):
+    return tomllib.loads(Path(path).read_text())
+
+
+def cells(path=CONFIG):
+    """Every configured cell, in the order of [library] and then [[cell]]."""
+    config = _config(path)
+    names = list(config.get("library", {}).get("cells", []))
+    names += [cell["name"] for cell in config.get("cell", []) if cell["name"] not in names]
+    if not names:
+        raise ValueError(f"{path} configures no cell")
+    return names
+
+
+def view(cell, key, path=CONFIG):
+    """The path of one view of a cell, from [[cell]] or else [library]."""
+    config = _config(path)
+    own = next((entry for entry in config.get("cell", []) if entry["name"] == cell), {})
+    pattern = own.get(key, config.get("library", {}).get(key))
+    if not pattern:
+        raise ValueError(f"{path} gives no {key} for {cell}")
+    return ROOT / pattern.replace("{cell}", cell)

@@ -30,13 +30,31 @@ does not pass yet are listed, with their reasons, in `signoff/pending`.
 The row template, with every number and the rule behind it, is described in
 `doc/template.rst`.
 
+## Our own checks
+
+signoff judges the cells against the kit. Our own checks cover what it does not
+judge, and each has short tests of its own under `tests/`.
+
+| Check | Reads | Planted fault that it must catch |
+|---|---|---|
+| GDS record walker (`checks/gds_records.py`) | every configured cell's GDS, record by record | `tests/faults/gds_odd_string.patch`, a string without its pad byte |
+| Cross-read (`tests/test_gds.py`) | every GDS through klayout.db and gdstk, which must agree on polygons per layer | none of its own, since both readers accept the pad fault |
+| Hardening rules 1 and 3 (`checks/hardening.py`) | every GDS and the CDL's finger counts | `tests/faults/ring_gap.patch`, an open ptap1 ring |
+
+The planted faults are `[[fault]]` entries of `signoff/eph.toml`, so every
+sign-off run applies each to a copy of the project and shows the check failing.
+The findings of the design review and the test or run that covers each are
+kept in `doc/design_review.rst`, and the measured CI times in
+`doc/ci_budget.rst`.
+
 ## Commands
 
 Build every view (the generator, then the GDS and LEF of every cell):
 
     make
 
-Run the tests:
+Run the tests, which first sets up the pinned Python packages of
+`tests/requirements.txt` (pytest, klayout and gdstk) in `build/venv`:
 
     make test
 
@@ -46,9 +64,10 @@ needs, runs both commands above and then the sign-off.
 
 ## Tools
 
-The project needs `g++` (C++17) and GNU `make`, which `.ci/run` installs, and
-the machine's sign-off command `signoff`, which runs the kit's KLayout DRC,
-Magic and netgen for LVS and extraction, and ngspice. `signoff run
+The project needs `g++` (C++17), GNU `make` and Python 3.11 or newer with
+`venv`, which `.ci/run` installs, and two tools of the machine: ngspice, and
+the sign-off command `signoff`, which runs the kit's KLayout DRC, Magic and
+netgen for LVS and extraction, and ngspice. `signoff run
 signoff/eph.toml` is the project's sign-off. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that all that
 failed is on the pending list, and nothing is signed off while that list holds
