@@ -1,24 +1,54 @@
-# ephemeris-link: cells, tests and sign-off
+# ephemeris-link: cells, characterisation, tests and sign-off
 SHELL := /bin/bash
 BUILD := build
 EPHGEN := $(BUILD)/gen/ephgen
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
+CHAR_INPUTS := $(wildcard char/*.py) char/cells.toml $(wildcard cells/*.cdl) signoff/eph.toml signoff/eph.limits.toml
 
-.PHONY: all cells generator update-lef test test-gds check-hardening signoff clean
+.PHONY: all cells char update-lef update-lib specify datasheets compare test test-gds check-hardening signoff clean FORCE
 
-all: cells
+all: cells char
 
-generator:
+# Generator, rebuilt by its own Makefile when a source changes
+$(EPHGEN): FORCE
 	$(MAKE) -C gen BUILD=../$(BUILD)/gen
 
 # GDS and LEF of every cell, written under build/
-cells: generator
+$(BUILD)/cells.done: $(EPHGEN)
 	$(EPHGEN) --out $(BUILD)
+	touch $@
+
+cells: $(BUILD)/cells.done
 
 # Copy the built LEF over the committed one after a description changes
 update-lef: cells
 	cp $(BUILD)/lef/*.lef lef/
+
+# Liberty of every corner under build/lib, from the netlists of signoff extract
+$(BUILD)/char.done: $(BUILD)/cells.done $(CHAR_INPUTS) $(VENV)/ready
+	signoff extract signoff/eph.toml
+	$(PYTHON) -m char
+	touch $@
+
+char: $(BUILD)/char.done
+
+# Copy the built Liberty over the committed one and renew the Verilog delays
+update-lib: char
+	cp $(BUILD)/lib/*.lib lib/
+	$(PYTHON) -m char.specify
+
+specify: $(VENV)/ready
+	$(PYTHON) -m char.specify
+
+datasheets: cells $(VENV)/ready
+	$(PYTHON) -m char.datasheet
+
+# eph_inv_x1 beside the kit's sg13g2_inv_1, both through char/ at tt
+compare: char
+	signoff extract signoff/eph.toml sg13g2_inv_1
+	$(PYTHON) -m char --cells sg13g2_inv_1 --corners tt --out $(BUILD)/compare --prefix kit
+	$(PYTHON) -m char.compare
 
 # Python packages of our own checks, pinned
 $(VENV)/ready: tests/requirements.txt
@@ -26,10 +56,11 @@ $(VENV)/ready: tests/requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r tests/requirements.txt
 	touch $@
 
-test: cells $(VENV)/ready
+test: cells char
 	$(MAKE) -C gen BUILD=../$(BUILD)/gen test
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m checks.hardening
+	$(PYTHON) -m char.specify --check
 
 test-gds: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests/test_gds.py
@@ -37,7 +68,7 @@ test-gds: $(VENV)/ready
 check-hardening: $(VENV)/ready
 	$(PYTHON) -m checks.hardening
 
-signoff: cells
+signoff: cells char
 	signoff run signoff/eph.toml
 
 clean:

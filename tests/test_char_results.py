@@ -1,0 +1,110 @@
+import pytest
+
+from cases import char_outputs as cases
+from char import liberty, results, setup
+
+
+def test_well_formed_points_give_tables():
+    deck = cases.arc_deck()
+    tables = results.arc_tables(deck, cases.point_lines(deck))
+    assert tables["delay"][0][0] == pytest.approx(0.02)
+    assert tables["transition"][4][4] == pytest.approx(0.015)
+    assert tables["capacitance"] == pytest.approx(4e-15 / 1.2 * 1e12)
+    # A rising output's internal energy leaves out the load's C V2
+    assert tables["energy"][0][1] == pytest.approx(1.2 * 5e-15 * 1e12 - setup.LOADS_PF[1] * 1.44)
+
+
+def test_settling_limit():
+    deck = cases.arc_deck(edge=1)
+    results.arc_tables(deck, cases.point_lines(deck, end=1.2 * (1 - 0.019)))
+    with pytest.raises(results.MeasureError, match="ends at"):
+        results.arc_tables(deck, cases.point_lines(deck, end=1.2 * (1 - 0.021)))
+
+
+def test_falling_output_must_end_low():
+    deck = cases.arc_deck(edge=0)
+    with pytest.raises(results.MeasureError, match="ends at"):
+        results.arc_tables(deck, cases.point_lines(deck, end=1.2))
+
+
+def test_missing_point_fails():
+    deck = cases.arc_deck()
+    with pytest.raises(results.MeasureError, match="printed nothing"):
+        results.arc_tables(deck, cases.point_lines(deck, skip=(2, 3)))
+
+
+def test_failed_measurement_fails():
+    deck = cases.arc_deck()
+    with pytest.raises(results.MeasureError, match="not a number"):
+        results.arc_tables(deck, cases.point_lines(deck, replace=((1, 1), 3, "$&tout")))
+
+
+def test_infinite_measurement_fails():
+    deck = cases.arc_deck()
+    with pytest.raises(results.MeasureError, match="not finite"):
+        results.arc_tables(deck, cases.point_lines(deck, replace=((0, 4), 6, "nan")))
+
+
+def test_leakage_states():
+    deck = cases.leakage_deck()
+    assert results.leakage(deck, "STATE 0 3.7e-11\nSTATE 1 7.8e-11\n") == {(0,): 3.7e-11, (1,): 7.8e-11}
+    with pytest.raises(results.MeasureError, match="1 of 2 states"):
+        results.leakage(deck, "STATE 0 3.7e-11\n")
+    with pytest.raises(results.MeasureError, match="not a number"):
+        results.leakage(deck, "STATE 0 3.7e-11\nSTATE 1 &watts\n")
+    with pytest.raises(results.MeasureError, match="negative"):
+        results.leakage(deck, "STATE 0 3.7e-11\nSTATE 1 -1e-12\n")
+
+
+def _two_arc_capacitance(first, second, monkeypatch):
+    monkeypatch.setattr(setup, "area_um2", lambda cell: 1.0)
+    description = {"inputs": ["A"], "outputs": {"Y": "!A", "Z": "!A"},
+                   "arcs": [{"from": "A", "to": "Y", "sense": "negative_unate"}, {"from": "A", "to": "Z", "sense": "negative_unate"}]}
+    grid = [[0.01] * 5 for _ in range(5)]
+    tables = lambda cap: {"delay": grid, "transition": grid, "energy": grid, "capacitance": cap}
+    arcs = {("A", "Y", 1): tables(first), ("A", "Y", 0): tables(first), ("A", "Z", 1): tables(second), ("A", "Z", 0): tables(second)}
+    text = "\n".join(liberty._cell("probe", description, {"arcs": arcs}))
+    return float(text.split("rise_capacitance : ")[1].split(";")[0])
+
+
+def test_pin_capacitance_is_the_largest_in_either_order(monkeypatch):
+    assert _two_arc_capacitance(0.003, 0.005, monkeypatch) == pytest.approx(0.005)
+    assert _two_arc_capacitance(0.005, 0.003, monkeypatch) == pytest.approx(0.005)
+
+
+def test_liberty_reader_refuses_garbled_files(tmp_path):
+    cases_text = {"unbalanced": "library (x) {\n cell (a) {\n area : 1;\n",
+                  "stray": "library (x) { ; }",
+                  "empty": ""}
+    for name, text in cases_text.items():
+        path = tmp_path / f"{name}.lib"
+        path.write_text(text)
+        with pytest.raises(liberty.LibertyError):
+            liberty.read(path)
+
+
+def test_liberty_reader_refuses_a_short_table(tmp_path):
+    path = tmp_path / "short.lib"
+    path.write_text('library (x) { cell (a) { pin (Y) { timing () { cell_rise (t) { index_1 ("1, 2"); index_2 ("1, 2"); '
+                    'values ("1, 2", "3"); } } } } }')
+    timing = liberty.read(path).one("cell", "a").one("pin", "Y").one("timing")
+    with pytest.raises(liberty.LibertyError, match="3 values"):
+        timing.table("cell_rise")
+
+
+def test_committed_liberty_reads_back():
+    for path in (setup.ROOT / "lib").glob("*.lib"):
+        cell = liberty.read(path).one("cell", "eph_inv_x1")
+        assert len(cell.one("pin", "Y").one("timing").table("cell_rise")[2]) == len(setup.SLEWS_NS)
+
+
+def test_specify_block_replaces_its_own_and_refuses_others():
+    from char import specify
+    model = "module m (A, Y);\n  not (Y, A);\nendmodule\n"
+    block = "  // Written by char/specify.py from x.lib at 0.15 ns input slew and 0.012 pF\n  specify\n    (A => Y) = (1, 2);\n  endspecify\n"
+    once = specify.updated(model, block)
+    assert specify.updated(once, block) == once and once.count("specify\n") == 2
+    with pytest.raises(ValueError, match="did not write"):
+        specify.updated(model.replace("endmodule", "specify\nendspecify\nendmodule"), block)
+    with pytest.raises(ValueError, match="no endmodule"):
+        specify.updated("module m;\n", block)
