@@ -16,20 +16,38 @@ packages were already present.
 ==============================  ==========  ============================================
 Step                            Time        Plan's budget on two cores
 ==============================  ==========  ============================================
-install                         0 s         2 min with the margin
-generator and cells             18 s        2 min
-tests and own checks            15 s        11 min, with the critical-charge study
-ngspice transient timing        3 s         part of the 11 min above
-signoff run, with faults        45 s        20 min
-total                           81 s        60 min
+install                         1 s         2 min with the margin
+generator and cells             17 s        2 min
+characterisation                20 s        18 min
+tests and own checks            2 s         11 min, with the critical-charge study
+ngspice transient timing        2 s         part of the 11 min above
+signoff run, with faults        53 s        20 min
+total                           95 s        60 min
 ==============================  ==========  ============================================
 
-Of the 45 s of ``signoff run``, 23 s went to the two planted faults, each of
-which copies the project and rebuilds every GDS. The test step includes about
-10 s for the pinned Python packages.
+The characterisation step includes about 12 s for setting up the pinned Python
+packages and 2 s for ``signoff extract``. Of the 53 s of ``signoff run``, about
+25 s went to the two planted faults, each of which copies the project and
+rebuilds every GDS. The demonstrator block does not exist yet, so its 7 minutes
+are not measured.
 
-Characterisation and the demonstrator block do not exist yet, so their 18 and
-7 minutes are not measured.
+Characterisation per cell and corner
+------------------------------------
+
+``char/`` runs one ngspice deck for each arc and output edge, holding the 25
+points of the delay grid, and one deck for the leakage states. Each run prints
+its own time. In the CI run above the times were these.
+
+=============  ======  ==========================  ===================
+Cell           Corner  Runs                        Single-thread time
+=============  ======  ==========================  ===================
+eph_inv_x1     tt      2 arc decks, 1 leakage      3.4 + 3.5 + 0.6 s
+eph_inv_x1     ss      2 arc decks, 1 leakage      3.4 + 3.5 + 0.6 s
+eph_tap        both    none, it has no logic       0 s
+=============  ======  ==========================  ===================
+
+So a single-input cell costs about 7.5 s of one core per corner, and the six
+runs took 4 s on two workers.
 
 One ngspice transient
 ---------------------

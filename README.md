@@ -9,14 +9,17 @@ which is why the row is 5.88 um tall instead of the kit's 3.78 um.
 
 ## Cells
 
-| Cell | Function | Sites | Area | Signed-off checks |
-|---|---|---|---|---|
-| eph_inv_x1 | inverter, A to Y | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, original, logic |
-| eph_tap | ptap1 and ntap1 tie, no logic | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef |
+| Cell | Function | Sites | Area | Checks of signoff that pass | Datasheet |
+|---|---|---|---|---|---|
+| eph_inv_x1 | inverter, A to Y | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | `doc/datasheets/eph_inv_x1.md` |
+| eph_tap | ptap1 and ntap1 tie, no logic | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | `doc/datasheets/eph_tap.md` |
 
 The areas are those that `signoff run signoff/eph.toml` reported on the cells
-that `make cells` built. The remaining cells of the plan and every check that
-does not pass yet are listed, with their reasons, in `signoff/pending`.
+that `make cells` built. No cell is signed off yet, because the routed block and
+the specification rows are still open. The remaining cells of the plan and every
+check that does not pass yet are listed, with their reasons, in
+`signoff/pending`. `doc/kit_comparison.rst` sets eph_inv_x1 beside the kit's
+sg13g2_inv_1.
 
 ## Views
 
@@ -25,7 +28,9 @@ does not pass yet are listed, with their reasons, in `signoff/pending`.
 | GDS | `build/gds/`, not committed | `gen/` (C++), our own stream writer |
 | LEF | `lef/` | `gen/`, from the same geometry; `lef/eph_core.lef` holds the site |
 | CDL | `cells/*.cdl` | written by hand, never from the layout |
-| Verilog | `cells/*.v` | functional models written by hand |
+| Liberty (tt, ss) | `lib/` | `char/`, our own ngspice runs on the netlists that `signoff extract` writes |
+| Verilog | `cells/*.v` | functional models written by hand, with `specify` delays copied from the tt Liberty by `char/specify.py` |
+| Datasheet | `doc/datasheets/` | `char/datasheet.py`, from the LEF, the Liberty, the CDL and the specification |
 
 The row template, with every number and the rule behind it, is described in
 `doc/template.rst`.
@@ -49,7 +54,8 @@ kept in `doc/design_review.rst`, and the measured CI times in
 
 ## Commands
 
-Build every view (the generator, then the GDS and LEF of every cell):
+Build every view (the generator, the GDS and LEF of every cell, then the
+Liberty of both corners under `build/lib`):
 
     make
 
@@ -59,7 +65,9 @@ Run the tests, which first sets up the pinned Python packages of
     make test
 
 After a change to a cell description, `make update-lef` copies the rebuilt LEF
-over the committed one. The CI job, `.ci/run`, installs the system packages it
+over the committed one, and `make update-lib` does the same for the Liberty and
+renews the Verilog delays. `make datasheets` and `make compare` rewrite the
+datasheets and the kit comparison. The CI job, `.ci/run`, installs the system packages it
 needs, runs both commands above and then the sign-off.
 
 ## Tools
