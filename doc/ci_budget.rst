@@ -55,11 +55,10 @@ One ngspice transient
 ``benches/time_transient.sh`` extracts eph_inv_x1 with ``signoff extract``
 and runs ``benches/inv_transient.sp`` once in ngspice with one thread. The deck
 drives the inverter at tt with a 2 ns square wave into 10 fF for 10 ns with a
-1 ps step limit. In the CI run above it took 0.65 s. Held to one core, the same
+1 ps step limit. In the CI run above it took 0.57 s. Held to one core, the same
 deck took 0.21 s when stopped at 0.01 ns and 2.04 s at 40 ns, so about 0.2 s of
 each run is ngspice loading the models and about 0.05 s goes to each
 nanosecond simulated at this step limit.
 
-At those rates a characterisation run of 2 ns costs about 0.3 s, so the
-2 by 5 by 5 delay and slew grid of one single-input cell at two corners,
-100 runs, takes about 30 s on one thread.
+The characterisation decks above pay the loading once per deck and run the 25
+points of the grid in one ngspice process.
