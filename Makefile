@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 CHAR_INPUTS := $(wildcard char/*.py) char/cells.toml $(wildcard cells/*.cdl) signoff/eph.toml signoff/eph.limits.toml
 
-.PHONY: all cells char update-lef update-lib specify datasheets compare test test-gds check-hardening signoff clean FORCE
+.PHONY: all cells char update-lef update-lib specify datasheets compare tail-stack test test-gds check-hardening signoff clean FORCE
 
 all: cells char
 
@@ -49,6 +49,10 @@ compare: char
 	signoff extract signoff/eph.toml sg13g2_inv_1
 	$(PYTHON) -m char --cells sg13g2_inv_1 --corners tt --out $(BUILD)/compare --prefix kit
 	$(PYTHON) -m char.compare
+
+# The tail-stack study's tables, from the extracted eph_cmlbias
+tail-stack: char
+	$(PYTHON) studies/tail_stack.py
 
 # Python packages of our own checks, pinned
 $(VENV)/ready: tests/requirements.txt

@@ -9,7 +9,7 @@ module eph_inv_x1 (A, Y);
 
   // Written by char/specify.py from eph_tt_1p20V_25C.lib at 0.15 ns input slew and 0.012 pF
   specify
-    (A => Y) = (0.1075, 0.1007);
+    (A => Y) = (0.1076, 0.1009);
   endspecify
 endmodule
 `endcelldefine

@@ -102,11 +102,17 @@ def page(cell, corners, libraries):
                         lines.append(f"| {corner.name} | {timing.attributes['related_pin']} to {pin.name} | {table} | "
                                      + " | ".join(f"{row[at] * 1e3:.1f}" for at in LOADS) + " |")
         lines.append("")
-    lines += ["## Leakage", "", "| Corner | Mean | States |", "|---|---|---|"]
-    for corner, group in zip(corners, groups.values()):
-        states = ", ".join(f"{one.attributes['when']}: {one.number('value'):.3g} pW" for one in group.all("leakage_power"))
-        mean = f"{group.number('cell_leakage_power'):.3g} pW" if "cell_leakage_power" in group.attributes else "none"
-        lines.append(f"| {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C) | {mean} | {states or 'no devices'} |")
+    lines += ["## Leakage", ""]
+    if all("cell_leakage_power" in group.attributes for group in groups.values()):
+        lines += ["| Corner | Mean | States |", "|---|---|---|"]
+        for corner, group in zip(corners, groups.values()):
+            states = ", ".join(f"{one.attributes['when']}: {one.number('value'):.3g} pW" for one in group.all("leakage_power"))
+            lines.append(f"| {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C) | "
+                         f"{group.number('cell_leakage_power'):.3g} pW | {states} |")
+    elif found:
+        lines.append("Not characterised: the cell has no logic, and the benches of its specification rows judge it.")
+    else:
+        lines.append("None: the cell has no devices.")
     lines.append("")
 
     # Specification

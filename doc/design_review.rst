@@ -24,24 +24,32 @@ Findings R1 to R12
      - serious
      - eph_cmlbias as a replica-bias loop, and band rows swept over every
        PVT point.
-     - The bias benches for tail_current, bias_fanout, bias_start and
-       bias_stability, which come with eph_cmlbias.
+     - The bias bench (``benches/bias.py``), which signoff runs on the
+       extracted eph_cmlbias for the tail_current, bias_fanout, bias_start and
+       bias_stability rows at every PVT point. Its loads are a schematic copy
+       of the planned eph_c2m_x1 until that cell is drawn, so the rows stay
+       listed until then. ``tests/test_bias_bench.py`` compares the tail
+       current at tt with VDD/(4 R_L).
    * - R2
      - The self-cascode tail of 8/0.13 over 8/0.5 um had no knee near 0.2 V
        and left 27 mV of margin at ss.
      - serious
      - The knee is defined in the specification and the stack is sized from a
        swept I-V curve.
-     - The tail-stack study and the headroom bench (tail_margin), which come
-       with eph_cmlbias and eph_cmllat.
+     - The tail-stack study (``make tail-stack``, ``doc/tail_stack.rst``),
+       which sweeps candidate stacks with their layout's fingers and finds the
+       knee by the specification's definition. The tail_margin row itself
+       comes with eph_cmllat.
    * - R3
      - The headroom budget took 0.45 V for VGS and the wrong chain, and came
        out 140 mV short at ss.
      - serious
      - The chain V_tail = VDD - I R_CM - VGS_clk with VGS from the models, and
        a replica of the whole series stack.
-     - The tail-stack study with its headroom table, which comes with
-       eph_cmlbias.
+     - The tail-stack study's table of every PVT point, which takes the
+       tail node from the replica of the extracted eph_cmlbias. It found that
+       narrow fingers raise VGS further, so the data and clock devices were
+       widened to 18 and 30 um.
    * - R4
      - 20 fC on the shared VBN dropped all eight tails below the swing floor
        for about 1 ns, and no study struck VBN.

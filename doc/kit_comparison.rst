@@ -13,13 +13,13 @@ that made this table is ``make compare``.
 Figure                             eph_inv_x1  sg13g2_inv_1  Ratio
 =================================  ==========  ============  =====
 Area (um2)                         11.29       5.443         2.07
-Rise delay at 4 fF (ps)            43.7        41.18         1.06
-Rise delay at 12 fF (ps)           66.31       63.67         1.04
-Rise delay at 30 fF (ps)           116.4       113.6         1.02
-Fall delay at 4 fF (ps)            40.7        38.42         1.06
-Fall delay at 12 fF (ps)           58.85       56.66         1.04
-Fall delay at 30 fF (ps)           98.72       96.4          1.02
-Input capacitance of A (fF)        3.986       3.096         1.29
+Rise delay at 4 fF (ps)            43.84       41.18         1.06
+Rise delay at 12 fF (ps)           66.47       63.67         1.04
+Rise delay at 30 fF (ps)           116.6       113.6         1.03
+Fall delay at 4 fF (ps)            40.84       38.42         1.06
+Fall delay at 12 fF (ps)           58.98       56.66         1.04
+Fall delay at 30 fF (ps)           98.85       96.4          1.03
+Input capacitance of A (fF)        4.036       3.096         1.30
 Leakage, mean of both states (pW)  58          58            1.00
 =================================  ==========  ============  =====
 

@@ -16,8 +16,8 @@ MACRO eph_inv_x1
     ANTENNAGATEAREA 0.2418 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.59 1.38 0.85 1.64 ;
-        RECT 0.59 3.58 0.85 3.84 ;
+        RECT 0.57 1.38 0.87 1.68 ;
+        RECT 0.57 3.54 0.87 3.84 ;
         RECT 0.59 1.38 0.85 3.84 ;
     END
   END A
@@ -27,8 +27,8 @@ MACRO eph_inv_x1
     ANTENNADIFFAREA 0.6324 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.12 0.55 1.28 1.15 ;
-        RECT 1.12 4.09 1.28 5.03 ;
+        RECT 1.09 0.55 1.31 1.15 ;
+        RECT 1.09 4.09 1.31 5.03 ;
         RECT 1.07 0.55 1.33 5.03 ;
     END
   END Y
@@ -39,8 +39,8 @@ MACRO eph_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0 5.66 1.92 6.1 ;
-        RECT 0.61 4.09 0.77 5.03 ;
-        RECT 0.61 4.09 0.77 5.88 ;
+        RECT 0.58 4.09 0.8 5.03 ;
+        RECT 0.58 4.09 0.8 5.88 ;
     END
   END VDD
   PIN VSS
@@ -50,8 +50,8 @@ MACRO eph_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.92 0.22 ;
-        RECT 0.61 0.55 0.77 1.15 ;
-        RECT 0.61 0 0.77 1.15 ;
+        RECT 0.58 0.55 0.8 1.15 ;
+        RECT 0.58 0 0.8 1.15 ;
     END
   END VSS
 END eph_inv_x1

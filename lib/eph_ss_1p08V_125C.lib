@@ -63,9 +63,9 @@ library (eph_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00386569;
-      rise_capacitance : 0.00386544;
-      fall_capacitance : 0.00386595;
+      capacitance : 0.00391598;
+      rise_capacitance : 0.00391572;
+      fall_capacitance : 0.00391624;
       max_transition : 1;
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.024587, 0.040845, 0.07594, 0.153836, 0.326459", \
-            "0.041727, 0.057724, 0.093265, 0.17164, 0.344553", \
-            "0.069038, 0.097848, 0.138188, 0.216667, 0.389899", \
-            "0.103278, 0.155983, 0.230039, 0.330771, 0.503989", \
-            "0.142467, 0.229377, 0.357817, 0.536157, 0.776387" \
+            "0.024839, 0.041097, 0.076195, 0.154092, 0.326717", \
+            "0.041956, 0.05796, 0.09351, 0.171891, 0.344808", \
+            "0.069513, 0.098164, 0.138421, 0.216908, 0.390148", \
+            "0.104069, 0.156512, 0.230388, 0.331009, 0.504229", \
+            "0.143677, 0.230217, 0.358377, 0.536527, 0.776637" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.017681, 0.039283, 0.088686, 0.199848, 0.446916", \
-            "0.021059, 0.03946, 0.088689, 0.199848, 0.446914", \
-            "0.044224, 0.060462, 0.095616, 0.199847, 0.446914", \
-            "0.084864, 0.114505, 0.155535, 0.22966, 0.448565", \
-            "0.153017, 0.20644, 0.27991, 0.37829, 0.5391" \
+            "0.017907, 0.039505, 0.088909, 0.200069, 0.447138", \
+            "0.021173, 0.039648, 0.088911, 0.200071, 0.447136", \
+            "0.044413, 0.060545, 0.09578, 0.20007, 0.447136", \
+            "0.085248, 0.114716, 0.155651, 0.229802, 0.448778", \
+            "0.153712, 0.20686, 0.28014, 0.37841, 0.53924" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.022455, 0.036205, 0.065948, 0.132094, 0.278751", \
-            "0.039728, 0.053748, 0.08396, 0.150496, 0.297365", \
-            "0.067617, 0.093887, 0.130281, 0.196885, 0.343988", \
-            "0.105728, 0.15411, 0.221773, 0.313521, 0.461285", \
-            "0.155487, 0.236757, 0.355257, 0.518447, 0.737407" \
+            "0.022674, 0.036421, 0.066167, 0.132314, 0.278972", \
+            "0.039964, 0.053952, 0.084171, 0.150712, 0.297586", \
+            "0.068049, 0.094173, 0.130481, 0.197094, 0.344203", \
+            "0.106451, 0.154592, 0.222089, 0.313737, 0.461492", \
+            "0.156627, 0.237537, 0.355767, 0.518787, 0.737637" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.014073, 0.031279, 0.070648, 0.159261, 0.356178", \
-            "0.017761, 0.03171, 0.070653, 0.159262, 0.356175", \
-            "0.03939, 0.05278, 0.078878, 0.159313, 0.356176", \
-            "0.078774, 0.104024, 0.138013, 0.193121, 0.359896", \
-            "0.14684, 0.19411, 0.2567, 0.33835, 0.45919" \
+            "0.014241, 0.031456, 0.070828, 0.159437, 0.356354", \
+            "0.017846, 0.031865, 0.070826, 0.15944, 0.356353", \
+            "0.039537, 0.052866, 0.078991, 0.159482, 0.356353", \
+            "0.079096, 0.104198, 0.138101, 0.193216, 0.360061", \
+            "0.14746, 0.19447, 0.25688, 0.33844, 0.45927" \
           );
         }
       }
@@ -129,22 +129,22 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00402716, 0.00418363, 0.00425855, 0.00429106, 0.00430574", \
-            "0.00379683, 0.00394454, 0.00410087, 0.00420941, 0.00426827", \
-            "0.00378026, 0.00383004, 0.00393606, 0.00407419, 0.00418759", \
-            "0.00402191, 0.00395925, 0.00393714, 0.00398164, 0.00408305", \
-            "0.00486621, 0.00462886, 0.00439927, 0.00422183, 0.00413953" \
+            "0.00407984, 0.00423617, 0.00431147, 0.00434419, 0.00435899", \
+            "0.00384623, 0.00399486, 0.00415228, 0.00426168, 0.00432108", \
+            "0.00382742, 0.00387819, 0.00398542, 0.00412506, 0.00423954", \
+            "0.00406717, 0.00400581, 0.00398488, 0.00403056, 0.00413359", \
+            "0.00490878, 0.00467366, 0.0044455, 0.00426924, 0.00418824" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.000339978, -0.000195029, -0.000132113, -0.000105479, -9.32596e-05", \
-            "-0.000598622, -0.000429975, -0.000273824, -0.000177156, -0.000127628", \
-            "-0.000634027, -0.000569188, -0.000440911, -0.00029747, -0.000194668", \
-            "-0.000381966, -0.000441645, -0.000454053, -0.000390586, -0.000282908", \
-            "0.000498529, 0.000268831, 3.63026e-05, -0.000141934, -0.00021457" \
+            "-0.000336692, -0.00019197, -0.000128744, -0.000101899, -8.95702e-05", \
+            "-0.0005984, -0.000428894, -0.000271736, -0.00017427, -0.000124283", \
+            "-0.000636438, -0.000570452, -0.00044077, -0.000295909, -0.000192054", \
+            "-0.000386435, -0.000444797, -0.000455928, -0.000390944, -0.000281693", \
+            "0.000491575, 0.000263884, 3.28135e-05, -0.000144109, -0.000215219" \
           );
         }
       }
@@ -161,6 +161,25 @@ library (eph_ss_1p08V_125C) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : VSS;
+    }
+  }
+  cell (eph_cmlbias) {
+    area : 355.622;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (VBN) {
+      direction : output;
+      is_analog : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
     }
   }
 }

@@ -63,9 +63,9 @@ library (eph_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00398558;
-      rise_capacitance : 0.00398628;
-      fall_capacitance : 0.00398488;
+      capacitance : 0.00403577;
+      rise_capacitance : 0.00403645;
+      fall_capacitance : 0.00403508;
       max_transition : 1;
     }
     pin (Y) {
@@ -82,44 +82,44 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.016678, 0.027166, 0.049721, 0.099524, 0.209726", \
-            "0.031074, 0.043699, 0.066315, 0.116447, 0.226919", \
-            "0.048436, 0.072831, 0.107474, 0.159539, 0.270128", \
-            "0.068788, 0.109916, 0.171091, 0.257223, 0.379093", \
-            "0.090657, 0.154257, 0.252707, 0.398027, 0.602077" \
+            "0.016833, 0.027322, 0.049882, 0.099687, 0.20989", \
+            "0.031296, 0.043845, 0.066466, 0.116604, 0.22708", \
+            "0.048808, 0.073086, 0.107649, 0.159688, 0.270284", \
+            "0.06937, 0.110319, 0.171369, 0.257413, 0.379242", \
+            "0.091517, 0.154857, 0.253137, 0.398317, 0.602277" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.011232, 0.025191, 0.05714, 0.129071, 0.288916", \
-            "0.018939, 0.028261, 0.05715, 0.129075, 0.288913", \
-            "0.037523, 0.052235, 0.074274, 0.132699, 0.288913", \
-            "0.068363, 0.094909, 0.13248, 0.185627, 0.306809", \
-            "0.121933, 0.165217, 0.22957, 0.31974, 0.44497" \
+            "0.011379, 0.025334, 0.057287, 0.129214, 0.289059", \
+            "0.019028, 0.028353, 0.057296, 0.129216, 0.289056", \
+            "0.037702, 0.052354, 0.074358, 0.132819, 0.289056", \
+            "0.068709, 0.09512, 0.132601, 0.185701, 0.306922", \
+            "0.122475, 0.16558, 0.2298, 0.31987, 0.44505" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.014961, 0.023299, 0.041184, 0.080779, 0.168478", \
-            "0.029552, 0.040704, 0.058852, 0.09872, 0.186594", \
-            "0.048424, 0.070188, 0.100706, 0.144103, 0.232046", \
-            "0.073257, 0.111045, 0.166083, 0.242305, 0.346602", \
-            "0.105667, 0.165757, 0.256817, 0.388147, 0.569227" \
+            "0.015088, 0.023426, 0.041314, 0.080911, 0.16861", \
+            "0.029738, 0.040837, 0.058977, 0.098848, 0.186724", \
+            "0.048757, 0.070412, 0.100858, 0.144225, 0.232172", \
+            "0.073798, 0.111415, 0.166329, 0.242471, 0.346722", \
+            "0.106477, 0.166317, 0.257207, 0.388407, 0.569407" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00836, 0.018721, 0.042442, 0.095865, 0.214577", \
-            "0.015564, 0.022253, 0.042711, 0.095866, 0.214578", \
-            "0.032977, 0.044672, 0.061324, 0.101178, 0.214577", \
-            "0.063281, 0.085327, 0.115294, 0.156406, 0.237826", \
-            "0.117002, 0.15493, 0.20856, 0.28072, 0.37787" \
+            "0.008477, 0.018824, 0.042553, 0.095973, 0.214682", \
+            "0.015616, 0.022319, 0.042807, 0.095974, 0.214684", \
+            "0.033118, 0.044749, 0.061365, 0.10126, 0.214684", \
+            "0.063569, 0.085491, 0.115382, 0.156455, 0.237896", \
+            "0.117497, 0.15524, 0.20875, 0.28082, 0.37793" \
           );
         }
       }
@@ -129,22 +129,22 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00490172, 0.00513835, 0.00528072, 0.005349, 0.00538008", \
-            "0.00470318, 0.00482593, 0.00501504, 0.00519, 0.005301", \
-            "0.00488255, 0.00485408, 0.00489144, 0.00501396, 0.0051672", \
-            "0.00569929, 0.00547207, 0.00526608, 0.00513756, 0.00513072", \
-            "0.00807484, 0.00753624, 0.00691404, 0.0063024, 0.00580104" \
+            "0.00496568, 0.00520252, 0.00534552, 0.00541428, 0.0054456", \
+            "0.00476226, 0.00488652, 0.0050772, 0.00525372, 0.00536592", \
+            "0.00493912, 0.00491212, 0.00495096, 0.00507528, 0.00523032", \
+            "0.00575282, 0.00552796, 0.00532356, 0.0051966, 0.00519156", \
+            "0.0081242, 0.00758928, 0.0069696, 0.00635964, 0.00585972" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.000661316, -0.0004316, -0.000314298, -0.000262355, -0.000239238", \
-            "-0.000926135, -0.000762868, -0.000554434, -0.000394739, -0.00030445", \
-            "-0.000786367, -0.000792943, -0.000715154, -0.000561144, -0.000413407", \
-            "3.46414e-06, -0.000219058, -0.000404779, -0.000490294, -0.000455017", \
-            "0.00235994, 0.00180878, 0.00117741, 0.00058279, 0.000133284" \
+            "-0.00065803, -0.000428321, -0.000310429, -0.000258088, -0.00023475", \
+            "-0.000927564, -0.000762847, -0.000552838, -0.00039178, -0.000300625", \
+            "-0.000790936, -0.000795884, -0.00071636, -0.000560382, -0.000410936", \
+            "-4.40448e-06, -0.000224483, -0.000408396, -0.000492108, -0.000454762", \
+            "0.00234769, 0.00180019, 0.00117154, 0.000578836, 0.000131124" \
           );
         }
       }
@@ -161,6 +161,25 @@ library (eph_tt_1p20V_25C) {
     pg_pin (VSS) {
       pg_type : primary_ground;
       voltage_name : VSS;
+    }
+  }
+  cell (eph_cmlbias) {
+    area : 355.622;
+    dont_touch : true;
+    dont_use : true;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (VBN) {
+      direction : output;
+      is_analog : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
     }
   }
 }

@@ -16,6 +16,7 @@ struct Entry {
 
 BuiltCell eph_inv_x1();
 BuiltCell eph_tap();
+BuiltCell eph_cmlbias();
 
 const std::vector<Entry>& library();
 

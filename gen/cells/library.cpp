@@ -6,6 +6,7 @@ const std::vector<Entry>& library() {
     static const std::vector<Entry> entries{
         {"eph_inv_x1", "gen/cells/eph_inv_x1.cpp", eph_inv_x1},
         {"eph_tap", "gen/cells/eph_tap.cpp", eph_tap},
+        {"eph_cmlbias", "gen/cells/eph_cmlbias.cpp", eph_cmlbias},
     };
     return entries;
 }

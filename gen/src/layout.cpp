@@ -32,9 +32,20 @@ std::vector<Rect> contact_column(Nm x, Nm y0, Nm y1) {
     return contacts;
 }
 
-// Metal1 over the gate contact keeps M1.b from the source and drain metal
-// below it, whose end caps stop M1.c1 past the last contact.
-constexpr Nm gate_contact_gap = M1b.value + 2 * M1c1.value - Cntc.value;
+// Column strips are wider than their contacts so that a Via1 lands on them with V1.c
+constexpr Nm column_metal_margin = 30;
+static_assert(Cnta.value + 2 * column_metal_margin >= V1a.value + 2 * V1c.value, "V1.c on a column strip");
+
+// Metal2 straps hold a Via1 with more than M2.c1 on every side
+constexpr Nm strap_width = 300;
+static_assert(strap_width >= V1a.value + 2 * M2c1.value, "M2.c1 on a strap");
+
+// Gate pads are 0.3 um square, the least Metal1 area of M1.d, so that a Via1
+// pad on top needs no more metal. The pad keeps M1.b from the source and
+// drain metal below it, whose end caps stop M1.c1 past the last contact.
+constexpr Nm gate_pad_margin = 70;
+static_assert((Cnta.value + 2 * gate_pad_margin) * (Cnta.value + 2 * gate_pad_margin) >= 90000, "M1.d");
+constexpr Nm gate_contact_gap = M1b.value + M1c1.value + gate_pad_margin - Cntc.value;
 static_assert(gate_contact_gap >= Cnte.value, "Cnt.e");
 
 }  // namespace
@@ -107,10 +118,99 @@ void CellBuilder::metal(const Layer& layer, const Rect& rect, const std::string&
     built_.cell.add(layer, rect, net);
 }
 
-void CellBuilder::pin(const std::string& net, const Rect& rect) {
-    metal(Metal1, rect, net);
-    built_.cell.add(Metal1Pin, rect, net);
-    built_.cell.labels.push_back({Metal1Text, {rect.centre_x() - rect.centre_x() % Grid.value, rect.centre_y() - rect.centre_y() % Grid.value}, net});
+void CellBuilder::shape(const Layer& layer, const Rect& rect) {
+    if (rect.empty()) throw LayoutError(built_.cell.name + ": empty " + layer.name + " shape at " + at(rect));
+    built_.cell.add(layer, rect);
+}
+
+void CellBuilder::pin(const std::string& net, const Rect& rect, const Layer& layer) {
+    metal(layer, rect, net);
+    const bool third = layer == Metal3;
+    built_.cell.add(third ? Metal3Pin : Metal1Pin, rect, net);
+    built_.cell.labels.push_back({third ? Metal3Text : Metal1Text,
+                                  {rect.centre_x() - rect.centre_x() % Grid.value, rect.centre_y() - rect.centre_y() % Grid.value}, net});
+}
+
+void CellBuilder::via1(Nm x, Nm y, const std::string& net) {
+    const Rect cut{x - V1a.value / 2, y - V1a.value / 2, x + V1a.value / 2, y + V1a.value / 2};
+    if (cut.x0 % Grid.value || cut.y0 % Grid.value) throw LayoutError(built_.cell.name + ": Via1 at " + at(cut) + " is off the grid");
+    built_.cell.add(Via1, cut, net);
+    built_.cell.add(Metal1, cut.grown(V1c1.value), net);
+    built_.cell.add(Metal2, cut.grown(M2c1.value), net);
+}
+
+void CellBuilder::via2(Nm x, Nm y, const std::string& net) {
+    const Rect cut{x - V2a.value / 2, y - V2a.value / 2, x + V2a.value / 2, y + V2a.value / 2};
+    if (cut.x0 % Grid.value || cut.y0 % Grid.value) throw LayoutError(built_.cell.name + ": Via2 at " + at(cut) + " is off the grid");
+    built_.cell.add(Via2, cut, net);
+    built_.cell.add(Metal2, cut.grown(M2c1.value), net);
+    built_.cell.add(Metal3, cut.grown(M3c1.value), net);
+}
+
+Rect CellBuilder::strap(const PlacedMos& device, Terminal terminal, Nm y, const std::string& net, Nm extend_left, Nm extend_right) {
+    const auto& columns = terminal == Terminal::source ? device.source_metal : device.drain_metal;
+    if (columns.empty()) throw LayoutError(built_.cell.name + ": strap over a device without such columns");
+    for (const Rect& column : columns) {
+        if (y - V1a.value / 2 < column.y0 || y + V1a.value / 2 > column.y1)
+            throw LayoutError(built_.cell.name + ": strap of " + net + " at y = " + microns(y) + " misses a column at " + at(column));
+        via1(column.centre_x(), y, net);
+    }
+    const Rect strap{columns.front().x0 - extend_left, y - strap_width / 2, columns.back().x1 + extend_right, y + strap_width / 2};
+    metal(Metal2, strap, net);
+    return strap;
+}
+
+Rect CellBuilder::bias_track() {
+    using namespace row;
+    const Rect track{vbn_end_gap, vbn_centre - vbn_width / 2, built_.cell.width - vbn_end_gap, vbn_centre + vbn_width / 2};
+    pin("VBN", track, Metal3);
+    return track;
+}
+
+void CellBuilder::tie_contact(Nm x, Channel side) {
+    using namespace row;
+    Cell& c = built_.cell;
+    const Nm half = tie_bump / 2;
+    if (x - half - M1b.value / 2 < 0 || x + half + M1b.value / 2 > c.width) throw LayoutError(c.name + ": tie bump too near a cell side");
+    const bool ptap = side == Channel::n;
+    const Rect bump = ptap ? Rect{x - half, ptap_inner_top - tie_bump, x + half, ptap_inner_top}
+                           : Rect{x - half, ntap_inner_bottom, x + half, ntap_inner_bottom + tie_bump};
+    c.add(Activ, bump, ptap ? "VSS" : "VDD");
+    if (ptap) c.add(pSD, bump.grown(pSDc1.value));
+    c.add(Cont, {x - Cnta.value / 2, bump.centre_y() - Cnta.value / 2, x + Cnta.value / 2, bump.centre_y() + Cnta.value / 2});
+    // The pad reaches the rails only through the tie, so the LEF declares it an obstruction
+    metal(Metal1, bump, "");
+    bumps_.push_back(bump);
+}
+
+PlacedResistor CellBuilder::resistor(const Resistor& r) {
+    if (r.width < Rppda.value) throw LayoutError(built_.cell.name + ": " + r.name + " is narrower than Rppd.a");
+    // Head: SalBlock to bar (Rppd.c), the bar, and the bar's GatPoly enclosure (Cnt.d)
+    const Nm head = Rppdc.value + Cnta.value + Cntd.value;
+    const Nm bar_length = r.width - 2 * Cntd.value;
+    if (bar_length < CntBa1.value) throw LayoutError(built_.cell.name + ": " + r.name + " is too narrow for a contact bar (CntB.a1)");
+    const Rect body{r.x, r.y, r.x + r.length, r.y + r.width};
+    PlacedResistor placed;
+    placed.poly = {body.x0 - head, body.y0, body.x1 + head, body.y1};
+    const Rect left_bar{body.x0 - Rppdc.value - Cnta.value, body.y0 + Cntd.value, body.x0 - Rppdc.value, body.y1 - Cntd.value};
+    const Rect right_bar{body.x1 + Rppdc.value, body.y0 + Cntd.value, body.x1 + Rppdc.value + Cnta.value, body.y1 - Cntd.value};
+    placed.left_metal = left_bar.grown(CntBh1.value);
+    placed.right_metal = right_bar.grown(CntBh1.value);
+
+    Cell& c = built_.cell;
+    c.add(GatPoly, placed.poly);
+    device_areas_.push_back(placed.poly);
+    c.add(PolyRes, body);
+    c.add(HeatRes, body);
+    c.add(SalBlock, {body.x0, body.y0 - Salc.value, body.x1, body.y1 + Salc.value});
+    c.add(pSD, placed.poly.grown(Rppdb.value));
+    c.add(EXTBlock, placed.poly.grown(Rppdd.value, Salc.value));
+    c.add(Cont, left_bar, r.left);
+    c.add(Cont, right_bar, r.right);
+    metal(Metal1, placed.left_metal, r.left);
+    metal(Metal1, placed.right_metal, r.right);
+    built_.resistors.push_back(r);
+    return placed;
 }
 
 void CellBuilder::check_region(const Mos& d, const Rect& activ, const std::vector<Rect>& gates, const Rect& poly_bar) const {
@@ -160,6 +260,7 @@ PlacedMos CellBuilder::mos(const Mos& d) {
     check_region(d, placed.activ, placed.gates, bar);
 
     Cell& c = built_.cell;
+    device_areas_.push_back(span(placed.activ, bar));
     c.add(Activ, placed.activ);
     for (const Rect& g : placed.gates) {
         const Rect poly = above ? Rect{g.x0, g.y0 - Gatc.value, g.x1, bar.y0} : Rect{g.x0, bar.y1, g.x1, g.y1 + Gatc.value};
@@ -167,7 +268,7 @@ PlacedMos CellBuilder::mos(const Mos& d) {
     }
     c.add(GatPoly, bar, d.gate);
     c.add(Cont, gate_contact, d.gate);
-    placed.gate_metal = gate_contact.grown(M1c1.value);
+    placed.gate_metal = gate_contact.grown(gate_pad_margin);
     metal(Metal1, placed.gate_metal, d.gate);
 
     // Source and drain columns, each under a Metal1 strip with end caps
@@ -179,7 +280,8 @@ PlacedMos CellBuilder::mos(const Mos& d) {
         built_.diffusion_area_nm2[net] += (right - left) * d.width;
         const auto contacts = contact_column(columns[i], d.y, d.y + d.width);
         for (const Rect& contact : contacts) c.add(Cont, contact, net);
-        const Rect strip{columns[i] - M1c.value, contacts.front().y0 - M1c1.value, columns[i] + Cnta.value + M1c.value, contacts.back().y1 + M1c1.value};
+        const Rect strip{columns[i] - column_metal_margin, contacts.front().y0 - M1c1.value, columns[i] + Cnta.value + column_metal_margin,
+                         contacts.back().y1 + M1c1.value};
         metal(Metal1, strip, net);
         (i % 2 ? placed.drain_metal : placed.source_metal).push_back(strip);
     }
@@ -197,14 +299,24 @@ BuiltCell CellBuilder::finish() {
     // pSD of the PMOS group fills the ntap1 ring's hole
     if (has_pmos_) c.add(pSD, {pmos_psd_x_margin, pmos_psd_bottom, w - pmos_psd_x_margin, pmos_psd_top});
 
-    // Inner metal keeps half of M1.b from each cell side, so neighbours abut
+    // Bumps keep clear of every device
+    // (pSD of a ptap1 bump to N+ Activ, pSD.d, and GatPoly to a bump, Gat.d, are both met at this clearance)
+    constexpr Nm clearance = 250;
+    for (const Rect& bump : bumps_)
+        for (const Rect& area : device_areas_)
+            if (area.x1 > bump.x0 - clearance && area.x0 < bump.x1 + clearance && area.y0 < bump.y1 + clearance && area.y1 > bump.y0 - clearance)
+                throw LayoutError(c.name + ": tie bump at " + at(bump) + " is within 0.25 um of a device at " + at(area));
+
+    // Inner metal keeps half of the space rule from each cell side, so neighbours abut
     for (const Shape& s : c.shapes) {
-        if (!(s.layer == Metal1) || s.net == "VDD" || s.net == "VSS") continue;
-        if (s.rect.x0 < M1b.value / 2 || s.rect.x1 > w - M1b.value / 2)
-            throw LayoutError(c.name + ": Metal1 of " + s.net + " at " + at(s.rect) + " is nearer a cell side than half of M1.b");
+        const bool first = s.layer == Metal1;
+        if (!(first || s.layer == Metal2 || s.layer == Metal3) || s.net == "VDD" || s.net == "VSS") continue;
+        const Nm keep = (first ? M1b.value : Mnb.value) / 2;
+        if (s.rect.x0 < keep || s.rect.x1 > w - keep)
+            throw LayoutError(c.name + ": " + s.layer.name + " of " + s.net + " at " + at(s.rect) + " is nearer a cell side than half its space rule");
     }
     for (const Port& p : built_.ports) {
-        const bool drawn = std::any_of(c.shapes.begin(), c.shapes.end(), [&](const Shape& s) { return s.layer == Metal1Pin && s.net == p.name; });
+        const bool drawn = std::any_of(c.shapes.begin(), c.shapes.end(), [&](const Shape& s) { return (s.layer == Metal1Pin || s.layer == Metal3Pin) && s.net == p.name; });
         if (!drawn) throw LayoutError(c.name + ": port " + p.name + " has no pin shape");
     }
     return built_;

@@ -55,11 +55,31 @@ struct PlacedMos {
     Rect gate_metal;                 // Metal1 over the gate contact
 };
 
+enum class Terminal { source, drain };
+
+// Horizontal rppd of width w, body from x to x + length, bottom edge at y
+struct Resistor {
+    std::string name;  // instance name in the CDL
+    std::string left;  // net of the left head
+    std::string right; // net of the right head
+    Nm x = 0;
+    Nm y = 0;
+    Nm length = 2600;
+    Nm width = sg13g2::Rppda.value;
+};
+
+struct PlacedResistor {
+    Rect poly;        // whole GatPoly, heads included
+    Rect left_metal;  // Metal1 over each head's contact bar
+    Rect right_metal;
+};
+
 struct BuiltCell {
     Cell cell;
     std::string lef_class;
     std::vector<Port> ports;
     std::vector<Mos> devices;
+    std::vector<Resistor> resistors;
     std::map<std::string, Nm> gate_area_nm2;       // by net, for LEF antenna data
     std::map<std::string, Nm> diffusion_area_nm2;  // by net
 };
@@ -70,9 +90,21 @@ public:
 
     void port(const std::string& name, Direction direction, Use use);
     PlacedMos mos(const Mos& device);
+    PlacedResistor resistor(const Resistor& resistor);
     void metal(const Layer& layer, const Rect& rect, const std::string& net);
-    // Metal1 shape that is also the port's pin, with its label at the centre
-    void pin(const std::string& net, const Rect& rect);
+    // A shape on a layer that carries no net, such as an implant or a marker
+    void shape(const Layer& layer, const Rect& rect);
+    // Metal shape that is also the port's pin, with its label at the centre
+    void pin(const std::string& net, const Rect& rect, const Layer& layer = sg13g2::Metal1);
+    // Via cuts with pads that meet the end cap rules on both layers
+    void via1(Nm x, Nm y, const std::string& net);
+    void via2(Nm x, Nm y, const std::string& net);
+    // Metal2 strap at centre y over every column of one terminal, with a Via1 on each
+    Rect strap(const PlacedMos& device, Terminal terminal, Nm y, const std::string& net, Nm extend_left = 0, Nm extend_right = 0);
+    // The template's Metal3 VBN track across the cell, as the VBN pin
+    Rect bias_track();
+    // A contact on the inner side of the ptap1 ring (n) or the ntap1 ring (p) at x, on a bump of tie Activ
+    void tie_contact(Nm x, Channel side);
 
     Nm width() const { return built_.cell.width; }
     BuiltCell finish();
@@ -83,6 +115,8 @@ private:
 
     BuiltCell built_;
     bool has_pmos_ = false;
+    std::vector<Rect> bumps_;
+    std::vector<Rect> device_areas_;
 };
 
 // Micrometres as LEF and the docs write them

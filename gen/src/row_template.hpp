@@ -42,7 +42,14 @@ inline constexpr Nm nwell_top = height + rail_tie_width / 2 + NWe.value;  // 6.2
 inline constexpr Nm psd_inward = 150;
 inline constexpr Nm psd_side_width = pSDc1.value + ring_side + psd_inward;  // 0.33 um
 
+// A wide cell contacts its inner ring sides through bumps of tie Activ as
+// tall as a rail side, so that no part of a ring lies farther than LU.d and
+// LU.d1 allow from a contact. The bumps of the ptap1 side point down, those
+// of the ntap1 side up.
+inline constexpr Nm tie_bump = rail_tie_width;
+
 // pSD of a PMOS group fills the ntap1 ring's hole, kept this far from the ring
+// and pSD.d1 above the ntap1 bumps
 inline constexpr Nm pmos_psd_gap = Cntg1.value;  // 0.09 um, above pSD.d1
 
 // NMOS region, inside the ptap1 ring
@@ -54,12 +61,12 @@ inline constexpr Nm nmos_poly_top = ptap_inner_bottom - Gatd.value;             
 
 // PMOS region, inside the ntap1 ring
 inline constexpr Nm ntap_rail_bottom = height - rail_tie_width / 2;            // 5.73 um
-inline constexpr Nm pmos_psd_bottom = ntap_inner_top + pmos_psd_gap;           // 3.42 um
+inline constexpr Nm pmos_psd_bottom = ntap_inner_bottom + tie_bump + pSDd1.value;  // 3.51 um
 inline constexpr Nm pmos_psd_top = ntap_rail_bottom - pmos_psd_gap;            // 5.64 um
 inline constexpr Nm pmos_psd_x_margin = ring_side + pmos_psd_gap;              // 0.24 um
 inline constexpr Nm pmos_activ_x_margin = pmos_psd_x_margin + pSDc.value;      // 0.42 um
 inline constexpr Nm pmos_gate_x_margin = pmos_psd_x_margin + pSDi.value;       // 0.54 um
-inline constexpr Nm pmos_gate_bottom = pmos_psd_bottom + pSDi.value;           // 3.72 um
+inline constexpr Nm pmos_gate_bottom = pmos_psd_bottom + pSDi.value;           // 3.81 um
 inline constexpr Nm pmos_gate_top = pmos_psd_top - pSDi.value;                 // 5.34 um
 inline constexpr Nm pmos_poly_bottom = ntap_inner_top + Gatd.value;            // 3.40 um
 

@@ -25,6 +25,10 @@ inline constexpr Layer Metal3{"Metal3", 30, 0};
 inline constexpr Layer Metal3Pin{"Metal3.pin", 30, 2};
 inline constexpr Layer Metal3Text{"Metal3.text", 30, 25};
 inline constexpr Layer NWell{"NWell", 31, 0};
+inline constexpr Layer SalBlock{"SalBlock", 28, 0};
+inline constexpr Layer HeatRes{"HeatRes", 52, 0};
+inline constexpr Layer EXTBlock{"EXTBlock", 111, 0};
+inline constexpr Layer PolyRes{"PolyRes", 128, 0};
 inline constexpr Layer PrBoundary{"prBoundary.boundary", 189, 4};
 
 struct Rule {
@@ -73,6 +77,15 @@ inline constexpr Rule Cntf{"Cnt.f", 110};   // Cont on Activ space to GatPoly
 inline constexpr Rule Cntg1{"Cnt.g1", 90};  // pSD space to Cont on nSD-Activ
 inline constexpr Rule Cntg2{"Cnt.g2", 90};  // pSD overlap of Cont on pSD-Activ
 
+// Unsalicided p+ poly resistor rppd, SalBlock and ContBar
+inline constexpr Rule Rppda{"Rppd.a", 500};   // GatPoly width
+inline constexpr Rule Rppdb{"Rppd.b", 180};   // pSD enclosure of GatPoly
+inline constexpr Rule Rppdc{"Rppd.c", 200};   // SalBlock space to Cont, exact
+inline constexpr Rule Rppdd{"Rppd.d", 180};   // EXTBlock enclosure of GatPoly
+inline constexpr Rule Salc{"Sal.c", 200};     // SalBlock extension over GatPoly
+inline constexpr Rule CntBa1{"CntB.a1", 340}; // ContBar length
+inline constexpr Rule CntBh1{"CntB.h1", 50};  // Metal1 enclosure of ContBar
+
 // Metal1 (5.16)
 inline constexpr Rule M1a{"M1.a", 160};   // width
 inline constexpr Rule M1b{"M1.b", 180};   // space or notch
@@ -91,5 +104,8 @@ inline constexpr Rule V1c{"V1.c", 10};    // Metal1 enclosure
 inline constexpr Rule V1c1{"V1.c1", 50};  // Metal1 end cap enclosure
 inline constexpr Rule M2c{"M2.c", 5};     // Metal2 enclosure of Via1
 inline constexpr Rule M2c1{"M2.c1", 50};  // Metal2 end cap enclosure of Via1
+inline constexpr Rule V2a{"V2.a", 190};   // width, exact
+inline constexpr Rule M3c{"M3.c", 5};     // Metal3 enclosure of Via2
+inline constexpr Rule M3c1{"M3.c1", 50};  // Metal3 end cap enclosure of Via2
 
 }  // namespace eph::sg13g2

@@ -126,6 +126,34 @@ int main() {
     expect(!throws<LayoutError>([&] { pmos_top(row::pmos_gate_top - 1120); }), "a PMOS up to the region's top is placed");
     expect(throws<LayoutError>([&] { pmos_top(row::pmos_gate_top - 1115); }, "pSD.i"), "a PMOS 5 nm above the region is refused");
 
+    // Tie bumps keep 0.25 um from devices: on the limit passes, one grid step nearer is refused
+    auto bump_beside_nmos = [](Nm gap) {
+        CellBuilder cell("probe", 8);
+        cell.port("VDD", Direction::inout, Use::power);
+        cell.port("VSS", Direction::inout, Use::ground);
+        // Tall enough that its gate contact comes within reach of the ring's inner side
+        const PlacedMos n = cell.mos({"MN0", Channel::n, "Y", "A", "VSS", 740, 130, 1, 540, 1000, 720});
+        cell.tie_contact(n.activ.x1 + gap + row::tie_bump / 2, Channel::n);
+        cell.finish();
+    };
+    expect(!throws<LayoutError>([&] { bump_beside_nmos(250); }), "a tie bump 0.25 um from a device is placed");
+    expect(throws<LayoutError>([&] { bump_beside_nmos(245); }, "tie bump"), "a tie bump 0.245 um from a device is refused");
+
+    // Straps must land on every column of their terminal
+    auto strap_above_top = [](Nm offset) {
+        CellBuilder cell("probe", 4);
+        const PlacedMos n = cell.mos({"MN0", Channel::n, "Y", "A", "VSS", 740, 130, 1, 540, 480, 720});
+        cell.strap(n, Terminal::drain, n.drain_metal.front().y1 - sg13g2::V1a.value / 2 + offset, "Y");
+    };
+    expect(!throws<LayoutError>([&] { strap_above_top(0); }), "a strap whose via ends at the column's top is placed");
+    expect(throws<LayoutError>([&] { strap_above_top(5); }, "misses a column"), "a strap 5 nm above the column is refused");
+
+    // Resistors narrower than Rppd.a are refused
+    expect(throws<LayoutError>([] {
+        CellBuilder cell("probe", 16);
+        cell.resistor({"R0", "a", "b", 1000, 3800, 2600, 495});
+    }, "Rppd.a"), "an rppd 5 nm narrower than Rppd.a is refused");
+
     // Library: every cell builds on the site grid with its ports pinned
     for (const auto& entry : cells::library()) {
         const BuiltCell built = entry.build();

@@ -1,0 +1,230 @@
+// Replica bias for the CML tails, VBN on the template's Metal3 track
+//
+// An rppd divider gives the shifted clock level (5/6 VDD) and V_REF (3/4 VDD).
+// A replica of the latch's conducting half, R_L over the data, clock and tail
+// stack devices, is held at V_REF by a five-transistor amplifier that drives
+// VBN, so the replica drops VDD/4. The amplifier's tail is fed by resistors
+// into a diode and is always on, and a MOS capacitor on VBN sets the loop's
+// dominant pole.
+#include "cells.hpp"
+
+namespace eph::cells {
+
+namespace {
+
+using namespace row;
+using sg13g2::Metal1;
+using sg13g2::Metal2;
+using sg13g2::Metal3;
+
+// NMOS tops are aligned so that every gate contact sits at one height
+constexpr Nm nmos_top = 1980;
+constexpr Nm gate_y = 2290;                  // centre of the NMOS gate contacts
+constexpr Nm low_strap = 840;
+constexpr Nm high_strap = 1560;
+constexpr Nm o1_run = 2100;                  // Metal3, below the VBN track
+constexpr Nm pmos_bottom = 3990;
+constexpr Nm pmos_gate_y = 3680;
+constexpr Nm pmos_strap = 4620;
+
+// Resistor rows and the Metal3 tracks above the VBN track, 0.48 um apart so
+// that a Via2 pad on one track clears a wire on the next
+constexpr Nm lower_row = 3730;
+constexpr Nm upper_row = 4830;
+constexpr Nm unit_length = 2600;
+constexpr Nm unit_pitch = 3640;
+constexpr Nm first_unit = 1510;
+constexpr Nm track_a = 3400;
+constexpr Nm track_b = 3880;
+constexpr Nm track_c = 4360;
+
+constexpr Nm half_wire = 150;  // Metal2 risers and straps are 0.3 um wide
+
+Nm centre(const Rect& r) { return r.centre_x(); }
+
+}  // namespace
+
+BuiltCell eph_cmlbias() {
+    CellBuilder cell("eph_cmlbias", 126);
+    cell.port("VBN", Direction::output, Use::signal);
+    cell.port("VDD", Direction::inout, Use::power);
+    cell.port("VSS", Direction::inout, Use::ground);
+
+    auto riser = [&](Nm x, Nm y0, Nm y1, const std::string& net) {
+        cell.metal(Metal2, {x - half_wire, std::min(y0, y1) - half_wire, x + half_wire, std::max(y0, y1) + half_wire}, net);
+    };
+    auto run3 = [&](Nm x0, Nm x1, Nm y, const std::string& net) {
+        cell.via2(x0, y, net);
+        cell.via2(x1, y, net);
+        cell.metal(Metal3, {std::min(x0, x1) - 145, y - 100, std::max(x0, x1) + 145, y + 100}, net);
+    };
+    auto to_rail = [&](const Rect& column, Nm rail_y, const std::string& net) {
+        cell.metal(Metal1, {column.x0, std::min(column.y0, rail_y), column.x1, std::max(column.y1, rail_y)}, net);
+    };
+
+    // NMOS row, left to right: amplifier, replica stack, capacitor
+    auto nmos = [&](const char* name, const char* drain, const char* gate, const char* source, Nm total, int fingers, Nm length,
+                    Nm x, int contact_gate) {
+        const Nm finger = total / fingers;
+        const Nm pitch = 160 + 2 * 110 + length;
+        const Nm contact = x + 70 + 160 + 110 + contact_gate * pitch + length / 2;
+        return cell.mos({name, Channel::n, drain, gate, source, total / fingers, length, fingers, x, nmos_top - finger, contact});
+    };
+    const PlacedMos m6 = nmos("M6", "nb", "nb", "VSS", 1400, 1, 1000, 540, 0);
+    const PlacedMos m5 = nmos("M5", "ta", "nb", "VSS", 1400, 1, 1000, 3020, 0);
+    const PlacedMos m2 = nmos("M2", "VBN", "ref", "ta", 2800, 2, 500, 5500, 0);
+    const PlacedMos m1 = nmos("M1", "o1", "rep", "ta", 2800, 2, 500, 8360, 1);
+    const PlacedMos md = nmos("MD", "rep", "VDD", "s", 18000, 12, 130, 11220, 6);
+    const PlacedMos mc = nmos("MC", "s", "clkhi", "t", 30000, 20, 130, 18440, 10);
+    const PlacedMos mt = nmos("MT", "t", "VBN", "m", 24000, 16, 130, 29740, 8);
+    const PlacedMos mb = nmos("MB", "m", "VBN", "VSS", 8100, 6, 500, 39000, 3);
+    const PlacedMos mcap = nmos("MCAP1", "VSS", "VBN", "VSS", 4500, 3, 2000, 45380, 0);
+    const PlacedMos mcap2 = nmos("MCAP2", "VSS", "VBN", "VSS", 3000, 2, 2000, 53620, 1);
+
+    // Sources on VSS go straight down to the rail
+    for (const PlacedMos* m : {&m6, &m5, &mb, &mcap, &mcap2})
+        for (const Rect& column : m->source_metal) to_rail(column, 0, "VSS");
+    for (const PlacedMos* m : {&mcap, &mcap2})
+        for (const Rect& column : m->drain_metal) to_rail(column, 0, "VSS");
+
+    // Straps: low and high Metal2 across the chained devices
+    const Nm o1_riser = (m2.activ.x1 + m1.activ.x0) / 2;
+    const Nm vbn_riser = (m5.activ.x1 + m2.activ.x0) / 2;
+    const Nm rep_riser = (m1.activ.x1 + md.activ.x0) / 2;
+    cell.strap(m5, Terminal::drain, low_strap, "ta");
+    cell.strap(m2, Terminal::source, low_strap, "ta");
+    cell.strap(m1, Terminal::source, low_strap, "ta");
+    cell.metal(Metal2, {centre(m5.drain_metal.front()), low_strap - half_wire, centre(m1.source_metal.back()), low_strap + half_wire}, "ta");
+    auto reach = [&](const Rect& column, Nm riser_x) { return column.x0 - riser_x + half_wire; };
+    cell.strap(m2, Terminal::drain, high_strap, "VBN", reach(m2.drain_metal.front(), vbn_riser));
+    cell.strap(m1, Terminal::drain, high_strap, "o1", reach(m1.drain_metal.front(), o1_riser));
+    cell.strap(md, Terminal::drain, low_strap, "rep", reach(md.drain_metal.front(), rep_riser));
+    cell.strap(md, Terminal::source, high_strap, "s");
+    cell.strap(mc, Terminal::drain, high_strap, "s");
+    cell.metal(Metal2, {centre(md.source_metal.front()), high_strap - half_wire, centre(mc.drain_metal.back()), high_strap + half_wire}, "s");
+    cell.strap(mc, Terminal::source, low_strap, "t");
+    cell.strap(mt, Terminal::drain, low_strap, "t");
+    cell.metal(Metal2, {centre(mc.source_metal.front()), low_strap - half_wire, centre(mt.drain_metal.back()), low_strap + half_wire}, "t");
+    cell.strap(mt, Terminal::source, high_strap, "m");
+    cell.strap(mb, Terminal::drain, high_strap, "m");
+    cell.metal(Metal2, {centre(mt.source_metal.front()), high_strap - half_wire, centre(mb.drain_metal.back()), high_strap + half_wire}, "m");
+
+    // Gate contacts onto Metal2
+    const std::vector<std::pair<const PlacedMos*, const char*>> gates{
+        {&m6, "nb"}, {&m5, "nb"}, {&m2, "ref"}, {&m1, "rep"}, {&md, "VDD"}, {&mc, "clkhi"}, {&mt, "VBN"}, {&mb, "VBN"}, {&mcap, "VBN"}, {&mcap2, "VBN"}};
+    for (const auto& [m, net] : gates) cell.via1(centre(m->gate_metal), gate_y, net);
+    // nb: M6 is a diode, and M5 mirrors it
+    cell.via1(centre(m6.drain_metal.front()), high_strap, "nb");
+    riser(centre(m6.drain_metal.front()), high_strap, gate_y, "nb");
+    // VBN: amplifier output, stack and capacitor gates, up to the track
+    const Rect track = cell.bias_track();
+    riser(vbn_riser, high_strap, track.centre_y(), "VBN");
+    cell.via2(vbn_riser, track.centre_y(), "VBN");
+    for (const PlacedMos* m : {&mt, &mb, &mcap, &mcap2}) {
+        riser(centre(m->gate_metal), gate_y, track.centre_y(), "VBN");
+        cell.via2(centre(m->gate_metal), track.centre_y(), "VBN");
+    }
+    // rep: replica drain, amplifier input and R_L
+    riser(rep_riser, low_strap, track_a, "rep");
+    cell.metal(Metal2, {centre(m1.gate_metal) - half_wire, gate_y - half_wire, rep_riser + half_wire, gate_y + half_wire}, "rep");
+    // o1: amplifier's diode side, over to the PMOS mirror
+    riser(o1_riser, high_strap, o1_run, "o1");
+
+    // PMOS mirror over the capacitor
+    auto pmos = [&](const char* name, const char* drain, Nm x, int contact_gate) {
+        const Nm pitch = 160 + 2 * 110 + 500;
+        const Nm contact = x + 70 + 160 + 110 + contact_gate * pitch + 250;
+        return cell.mos({name, Channel::p, drain, "o1", "VDD", 1350, 500, 6, x, pmos_bottom, contact});
+    };
+    const PlacedMos m4 = pmos("M4", "VBN", 47200, 2);
+    const PlacedMos m3 = pmos("M3", "o1", 53620, 0);
+    for (const PlacedMos* m : {&m4, &m3})
+        for (const Rect& column : m->source_metal) to_rail(column, row::height, "VDD");
+    cell.strap(m4, Terminal::drain, pmos_strap, "VBN");
+    cell.strap(m3, Terminal::drain, pmos_strap, "o1");
+    cell.via1(centre(m4.gate_metal), pmos_gate_y, "o1");
+    cell.via1(centre(m3.gate_metal), pmos_gate_y, "o1");
+    const Nm diode = centre(m3.drain_metal.front());
+    cell.metal(Metal2, {centre(m4.gate_metal) - half_wire, pmos_gate_y - half_wire, diode + half_wire, pmos_gate_y + half_wire}, "o1");
+    riser(diode, pmos_gate_y, pmos_strap, "o1");
+    const Nm m4_drop = centre(m4.drain_metal.front());
+    riser(m4_drop, pmos_strap, track.centre_y(), "VBN");
+    cell.via2(m4_drop, track.centre_y(), "VBN");
+    // o1 crosses the cell on Metal3 below the VBN track
+    run3(o1_riser, centre(m4.gate_metal), o1_run, "o1");
+    riser(centre(m4.gate_metal), o1_run, pmos_gate_y, "o1");
+
+    // Resistor rows: the divider above, the amplifier's bias chain and R_L below
+    auto unit = [&](const std::string& name, const std::string& left, const std::string& right, int k, Nm y) {
+        return cell.resistor({name, left, right, first_unit + k * unit_pitch, y, unit_length});
+    };
+    auto link = [&](const PlacedResistor& a, const PlacedResistor& b, const std::string& net) {
+        cell.metal(Metal1, {a.right_metal.x0, a.right_metal.y0, b.left_metal.x1, a.right_metal.y1}, net);
+        return (a.right_metal.centre_x() + b.left_metal.centre_x()) / 2;
+    };
+    const std::vector<std::string> divider_nets{"VDD", "d1", "clkhi", "ref", "e1", "e2", "e3", "e4", "e5", "e6", "e7", "e8", "VSS"};
+    std::vector<PlacedResistor> divider;
+    for (int k = 0; k < 12; ++k)
+        divider.push_back(unit("RD" + std::to_string(k + 1), divider_nets[k], divider_nets[k + 1], k, upper_row));
+    Nm clkhi_tap = 0, ref_tap = 0;
+    for (int k = 0; k + 1 < 12; ++k) {
+        const Nm at = link(divider[k], divider[k + 1], divider_nets[k + 1]);
+        if (divider_nets[k + 1] == "clkhi") clkhi_tap = at;
+        if (divider_nets[k + 1] == "ref") ref_tap = at;
+    }
+    const std::vector<std::string> chain_nets{"nb", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "VDD"};
+    std::vector<PlacedResistor> chain;
+    for (int k = 0; k < 8; ++k) chain.push_back(unit("RB" + std::to_string(k + 1), chain_nets[k], chain_nets[k + 1], k, lower_row));
+    for (int k = 0; k + 1 < 8; ++k) link(chain[k], chain[k + 1], chain_nets[k + 1]);
+    const PlacedResistor load = unit("RL", "VDD", "rep", 8, lower_row);
+    const Nm supply_tap = link(chain.back(), load, "VDD");
+
+    // Shared SalBlock and EXTBlock between the rows, where both hold a body
+    for (int k = 0; k < 9; ++k) {
+        const Nm x0 = first_unit + k * unit_pitch;
+        cell.shape(sg13g2::SalBlock, {x0, lower_row + 500 + 200, x0 + unit_length, upper_row - 200});
+    }
+    cell.shape(sg13g2::EXTBlock, {first_unit - 610, lower_row + 500 + 200, first_unit + 8 * unit_pitch + unit_length + 610, upper_row - 200});
+
+    // Divider ends and taps
+    const Rect& top = divider.front().left_metal;
+    cell.metal(Metal1, {top.x0, top.y1, top.x1, row::height}, "VDD");
+    const Nm divider_low = divider.back().right_metal.centre_x();
+    cell.via1(divider_low, divider.back().right_metal.centre_y(), "VSS");
+    riser(divider_low, divider.back().right_metal.centre_y(), 1200, "VSS");
+    cell.via1(divider_low, 1200, "VSS");
+    const Nm upper_y = divider.front().left_metal.centre_y();
+    const Nm lower_y = chain.front().left_metal.centre_y();
+    // clkhi to the clock replica's gate
+    cell.via1(clkhi_tap, upper_y, "clkhi");
+    riser(clkhi_tap, upper_y, track_b, "clkhi");
+    run3(clkhi_tap, centre(mc.gate_metal), track_b, "clkhi");
+    riser(centre(mc.gate_metal), track_b, gate_y, "clkhi");
+    // ref to the amplifier
+    cell.via1(ref_tap, upper_y, "ref");
+    riser(ref_tap, upper_y, track_c, "ref");
+    run3(ref_tap, centre(m2.gate_metal), track_c, "ref");
+    riser(centre(m2.gate_metal), track_c, gate_y, "ref");
+    // nb from the bias chain, straight down to the mirror's gates
+    const Nm nb_end = chain.front().left_metal.centre_x();
+    cell.via1(nb_end, lower_y, "nb");
+    riser(nb_end, lower_y, gate_y, "nb");
+    cell.metal(Metal2, {nb_end - half_wire, gate_y - half_wire, centre(m5.gate_metal) + half_wire, gate_y + half_wire}, "nb");
+    // VDD of the bias chain and R_L, and the data replica's gate, up to the rail
+    cell.via1(supply_tap, lower_y, "VDD");
+    riser(supply_tap, lower_y, row::height, "VDD");
+    cell.via1(supply_tap, row::height, "VDD");
+    riser(centre(md.gate_metal), gate_y, row::height, "VDD");
+    cell.via1(centre(md.gate_metal), row::height, "VDD");
+    // R_L to the replica drain
+    const Nm load_end = load.right_metal.centre_x();
+    cell.via1(load_end, lower_y, "rep");
+    riser(load_end, lower_y, track_a, "rep");
+    run3(load_end, rep_riser, track_a, "rep");
+    // Contacts on the inner ring sides, in the gaps between devices and, above, between resistor bodies
+    for (Nm x : {2620, 10820, 18040, 29340, 38600, 44980, 53220}) cell.tie_contact(x, Channel::n);
+    for (Nm x : {4630, 11910, 19190, 26470, 33750, 38600, 44980, 53200}) cell.tie_contact(x, Channel::p);
+    return cell.finish();
+}
+
+}  // namespace eph::cells

@@ -13,6 +13,7 @@ which is why the row is 5.88 um tall instead of the kit's 3.78 um.
 |---|---|---|---|---|---|
 | eph_inv_x1 | inverter, A to Y | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | `doc/datasheets/eph_inv_x1.md` |
 | eph_tap | ptap1 and ntap1 tie, no logic | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | `doc/datasheets/eph_tap.md` |
+| eph_cmlbias | replica bias, VBN on Metal3 | 126 | 355.6 um2 | drc, abutment, lvs, pex, lef, original, liberty, rebuilt, and its four bias rows | `doc/datasheets/eph_cmlbias.md` |
 
 The areas are those that `signoff run signoff/eph.toml` reported on the cells
 that `make cells` built. No cell is signed off yet, because the routed block and
@@ -33,7 +34,9 @@ sg13g2_inv_1.
 | Datasheet | `doc/datasheets/` | `char/datasheet.py`, from the LEF, the Liberty, the CDL and the specification |
 
 The row template, with every number and the rule behind it, is described in
-`doc/template.rst`.
+`doc/template.rst`. The tail stack that every CML gate shares, and the headroom
+that the series-gated latch keeps above its knee, are described in
+`doc/tail_stack.rst`.
 
 ## Our own checks
 
@@ -45,6 +48,14 @@ judge, and each has short tests of its own under `tests/`.
 | GDS record walker (`checks/gds_records.py`) | every configured cell's GDS, record by record | `tests/faults/gds_odd_string.patch`, a string without its pad byte |
 | Cross-read (`tests/test_gds.py`) | every GDS through klayout.db and gdstk, which must agree on polygons per layer | none of its own, since both readers accept the pad fault |
 | Hardening rules 1 and 3 (`checks/hardening.py`) | every GDS and the CDL's finger counts | `tests/faults/ring_gap.patch`, an open ptap1 ring |
+
+The bias rows of the specification are judged by our bench `benches/bias.py`,
+which signoff runs on the extracted eph_cmlbias at every PVT point. Its
+settling-time, phase-margin and knee calculations in `benches/analysis.py`
+have tests of their own, and `tests/test_bias_bench.py` compares the tail
+current at tt with the hand calculation VDD/(4 R_L). Until eph_c2m_x1 is drawn,
+the bench loads the bias with `benches/c2m_planned.sp`, a schematic copy of the
+planned stage.
 
 The planted faults are `[[fault]]` entries of `signoff/eph.toml`, so every
 sign-off run applies each to a copy of the project and shows the check failing.
@@ -66,8 +77,9 @@ Run the tests, which first sets up the pinned Python packages of
 
 After a change to a cell description, `make update-lef` copies the rebuilt LEF
 over the committed one, and `make update-lib` does the same for the Liberty and
-renews the Verilog delays. `make datasheets` and `make compare` rewrite the
-datasheets and the kit comparison. The CI job, `.ci/run`, installs the system packages it
+renews the Verilog delays. `make datasheets`, `make compare` and
+`make tail-stack` rewrite the datasheets, the kit comparison and the tables of
+the tail-stack study. The CI job, `.ci/run`, installs the system packages it
 needs, runs both commands above and then the sign-off.
 
 ## Tools

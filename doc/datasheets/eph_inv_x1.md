@@ -4,6 +4,8 @@
 
 ![eph_inv_x1 layout](eph_inv_x1.png)
 
+Timing, capacitance and leakage come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
+
 ## Size
 
 | Width | Height | Sites | Area |
@@ -14,7 +16,7 @@
 
 | Pin | Direction | Use | Capacitance at tt | Capacitance at ss |
 |---|---|---|---|---|
-| A | input | signal | 3.99 fF | 3.87 fF |
+| A | input | signal | 4.04 fF | 3.92 fF |
 | Y | output | signal |  |  |
 | VDD | inout | power |  |  |
 | VSS | inout | ground |  |  |
@@ -34,14 +36,14 @@ Delays and output transitions at 0.05 ns input slew, in ps.
 
 | Corner | Arc | Table | 4 fF | 12 fF | 30 fF |
 |---|---|---|---|---|---|
-| tt | A to Y | cell_rise | 43.7 | 66.3 | 116.4 |
-| tt | A to Y | cell_fall | 40.7 | 58.9 | 98.7 |
-| tt | A to Y | rise_transition | 28.3 | 57.1 | 129.1 |
-| tt | A to Y | fall_transition | 22.3 | 42.7 | 95.9 |
-| ss | A to Y | cell_rise | 57.7 | 93.3 | 171.6 |
-| ss | A to Y | cell_fall | 53.7 | 84.0 | 150.5 |
-| ss | A to Y | rise_transition | 39.5 | 88.7 | 199.8 |
-| ss | A to Y | fall_transition | 31.7 | 70.7 | 159.3 |
+| tt | A to Y | cell_rise | 43.8 | 66.5 | 116.6 |
+| tt | A to Y | cell_fall | 40.8 | 59.0 | 98.8 |
+| tt | A to Y | rise_transition | 28.4 | 57.3 | 129.2 |
+| tt | A to Y | fall_transition | 22.3 | 42.8 | 96.0 |
+| ss | A to Y | cell_rise | 58.0 | 93.5 | 171.9 |
+| ss | A to Y | cell_fall | 54.0 | 84.2 | 150.7 |
+| ss | A to Y | rise_transition | 39.6 | 88.9 | 200.1 |
+| ss | A to Y | fall_transition | 31.9 | 70.8 | 159.4 |
 
 ## Leakage
 

@@ -4,6 +4,8 @@
 
 ![eph_tap layout](eph_tap.png)
 
+Timing, capacitance and leakage come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
+
 ## Size
 
 | Width | Height | Sites | Area |
@@ -25,10 +27,7 @@ None: the cell holds the rings and rail contacts only.
 
 ## Leakage
 
-| Corner | Mean | States |
-|---|---|---|
-| tt (tt, 1.2 V, 25 C) | none | no devices |
-| ss (ss, 1.08 V, 125 C) | none | no devices |
+None: the cell has no devices.
 
 ## Specification
 
