@@ -6,7 +6,8 @@ prints the tail current of the first load, the change of that current from one
 load to eight and the settling time after a supply ramp with one and with eight
 loads. Where the fanout is given, it prints the phase margin of the replica
 loop instead, which it opens at the amplifier's input inside a copy of the
-cell's netlist. The loads are benches/c2m_planned.sp until eph_c2m_x1 exists.
+cell's netlist. The loads are extracted eph_c2m_x1 cells, the first with its
+own ground so that its tail current can be read.
 """
 
 import os
@@ -18,8 +19,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from analysis import AnalysisError, phase_margin, read_columns, settle_time  # noqa: E402
 
-HERE = Path(__file__).resolve().parent
-LOAD = HERE / "c2m_planned.sp"
 RAMP_NS = 10
 STOP_NS = 210
 BAND = 0.05
@@ -35,7 +34,7 @@ def loads(count, first_supply):
     for at in range(count):
         ground = "VSS0" if at == 0 else "0"
         level = "VDD" if at % 2 else "0"
-        lines.append(f"XL{at} {level} op{at} on{at} VBN {first_supply if at == 0 else 'VDD'} {ground} c2m_planned")
+        lines.append(f"XL{at} {level} op{at} on{at} VBN {first_supply if at == 0 else 'VDD'} {ground} eph_c2m_x1")
     return lines + ["Vss0 VSS0 0 0"]
 
 
@@ -101,7 +100,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = folder / "opened.spice"
     netlist.write_text(opened_loop(os.environ["SIGNOFF_NETLIST"]))
-    common = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}", f".include {LOAD}"]
+    common = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
     # Only the stability row sweeps the fanout, and it needs the phase margin alone
     fanout = os.environ.get("SIGNOFF_FANOUT")
     if fanout:

@@ -28,8 +28,17 @@ def main(argv=None):
     if not corners or (args.corners and len(corners) != len(args.corners)):
         parser.error("a corner asked for is not in the sign-off configuration")
 
-    # Decks
+    # Levels that fixtures hold, found first so that the arc decks can use sources
     work = Path(args.out).parent / "char"
+    fixtures = [decks.fixture_deck(name, described[name], corner, Path(args.netlists) / f"{name}.spice")
+                for corner in corners for name in names if described[name].get("held")]
+    try:
+        levels = runner.run_all(fixtures, work, args.jobs) if fixtures else {}
+        held = {(deck.cell, deck.corner.name): results.held(deck, levels[deck.name]) for deck in fixtures}
+    except (runner.RunError, results.MeasureError) as error:
+        sys.exit(f"char: {error}")
+
+    # Decks
     planned = []
     for corner in corners:
         for name in names:
@@ -41,7 +50,8 @@ def main(argv=None):
                 sys.exit(f"char: no extracted netlist {netlist}; run signoff extract first")
             ports = setup.ports(netlist, name)
             for arc in description["arcs"]:
-                planned += [decks.arc_deck(name, description, arc, edge, corner, netlist, ports) for edge in (1, 0)]
+                planned += [decks.arc_deck(name, description, arc, edge, corner, netlist, ports, held.get((name, corner.name)))
+                            for edge in (1, 0)]
             planned.append(decks.leakage_deck(name, description, corner, netlist, ports))
 
     # Runs

@@ -3,6 +3,7 @@ for the leakage states of each cell and corner."""
 
 import dataclasses
 import itertools
+from pathlib import Path
 
 from char import setup
 
@@ -22,6 +23,8 @@ class Deck:
     arc: dict = None
     edge: int = 0    # output edge of an arc: 1 rising, 0 falling
     points: tuple = ()
+    cml: bool = False  # the arc's output swings below VDD only
+    outputs: int = 1   # outputs that switch together
 
 
 def ramp_ns(slew_ns):
@@ -33,9 +36,24 @@ def stop_ns(slew_ns, load_pf):
     return START_NS + ramp_ns(slew_ns) + SETTLE_NS + SETTLE_NS_PER_PF * load_pf
 
 
-def _header(cell, corner, netlist, title):
-    return [f"* {cell} {title}, corner {corner.name}: written by char/decks.py", *setup.model_lines(corner),
-            ".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {netlist}"]
+def _header(cell, corner, netlist, title, description, held=None):
+    """Models, conditions, the cell's netlist and, where the cell has one, its fixture with the fixture's cells.
+
+    Where held gives the DC levels that the fixture sets, sources hold them instead, which is as exact for a
+    bias that the cell filters and runs several times faster."""
+    lines = [f"* {cell} {title}, corner {corner.name}: written by char/decks.py", *setup.model_lines(corner),
+             ".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {netlist}"]
+    if held:
+        return lines + [f"V{node} {node} 0 {volts:.6g}" for node, volts in held.items()]
+    lines += [f".include {Path(netlist).parent / (other + '.spice')}" for other in description.get("fixture_cells", [])]
+    return lines + description.get("fixture", [])
+
+
+def fixture_deck(cell, description, corner, netlist):
+    """The DC levels that the fixture sets on the nodes it holds."""
+    lines = _header(cell, corner, netlist, "fixture levels", description)
+    lines += ["Vdd VDD 0 {vdd}", ".control", "op", *(f"echo HELD {node} $&v({node})" for node in description["held"]), ".endc", ".end"]
+    return Deck(f"{cell}.{corner.name}.fixture", cell, corner, "fixture", "\n".join(lines) + "\n", points=tuple(description["held"]))
 
 
 def _instance(cell, ports):
@@ -46,20 +64,24 @@ def input_edge(arc, output_edge):
     return output_edge if arc["sense"] == "positive_unate" else 1 - output_edge
 
 
-def arc_deck(cell, description, arc, output_edge, corner, netlist, ports):
+def arc_deck(cell, description, arc, output_edge, corner, netlist, ports, held=None):
     """All 5 by 5 points of one arc's output edge, one transient each."""
     vdd = corner.vdd
     pin, out = arc["from"], arc["to"]
     rising_in = input_edge(arc, output_edge)
     start, end = (0.0, vdd) if rising_in else (vdd, 0.0)
     share = setup.SLEW_UPPER - setup.SLEW_LOWER
-    lines = _header(cell, corner, netlist, f"{pin} to {out}, {out} {'rising' if output_edge else 'falling'}")
+    lines = _header(cell, corner, netlist, f"{pin} to {out}, {out} {'rising' if output_edge else 'falling'}", description, held)
     lines += [".param slew=10p load=1f", "Vdd VDD 0 {vdd}", "Vss VSS 0 0",
               f"V{pin} {pin} 0 pwl(0 {start:g} {START_NS:g}n {start:g} {{{START_NS:g}n+slew/{share:g}}} {end:g})"]
     for other, level in arc.get("side", {}).items():
         lines.append(f"V{other} {other} 0 {vdd * level:g}")
-    lines += [f"Cload {out} 0 {{load}}", _instance(cell, ports), ".control"]
+    # Every output carries the table's load, as the arc check loads them
+    lines += [f"Cload{output} {output} 0 {{load}}" for output in description["outputs"]]
+    lines += [_instance(cell, ports), ".control"]
 
+    # A CML output's thresholds are shares of its own swing, from where it starts to where it ends
+    cml = out in description.get("cml_outputs", [])
     cross_in, cross_out = ("rise" if rising_in else "fall"), ("rise" if output_edge else "fall")
     points = []
     for (i, slew), (j, load) in itertools.product(enumerate(setup.SLEWS_NS), enumerate(setup.LOADS_PF)):
@@ -68,23 +90,33 @@ def arc_deck(cell, description, arc, output_edge, corner, netlist, ports):
         points.append((i, j, stop))
         lines += [f"alterparam slew={slew:g}n", f"alterparam load={load:g}p", "reset",
                   f"tran {step / 10:g}p {stop:g}n 0 {step:g}p",
-                  f"meas tran tin when v({pin})={vdd * setup.INPUT_THRESHOLD:g} {cross_in}=1",
-                  f"meas tran tout when v({out})={vdd * setup.OUTPUT_THRESHOLD:g} {cross_out}=1",
-                  f"meas tran tlow when v({out})={vdd * setup.SLEW_LOWER:g} {cross_out}=1",
-                  f"meas tran thigh when v({out})={vdd * setup.SLEW_UPPER:g} {cross_out}=1",
+                  f"meas tran vbegin find v({out}) at=0",
+                  f"meas tran vend find v({out}) at={stop - 0.001:g}n",
+                  f"meas tran vlate find v({out}) at={0.9 * stop:g}n"]
+        if cml:
+            lines += [f"let {name} = vbegin + {share_of:g} * (vend - vbegin)" for name, share_of in
+                      (("mid", setup.OUTPUT_THRESHOLD), ("low", setup.SLEW_LOWER), ("high", setup.SLEW_UPPER))]
+        else:
+            lines += [f"let {name} = {vdd * share_of:g}" for name, share_of in
+                      (("mid", setup.OUTPUT_THRESHOLD), ("low", setup.SLEW_LOWER), ("high", setup.SLEW_UPPER))]
+        lines += [f"meas tran tin when v({pin})={vdd * setup.INPUT_THRESHOLD:g} {cross_in}=1",
+                  f"meas tran tout when v({out})=$&mid {cross_out}=1",
+                  f"meas tran tlow when v({out})=$&low {cross_out}=1",
+                  f"meas tran thigh when v({out})=$&high {cross_out}=1",
                   f"meas tran qvdd integ i(Vdd) from=0 to={stop:g}n",
                   f"meas tran qin integ i(V{pin}) from=0 to={stop:g}n",
-                  f"meas tran vend find v({out}) at={stop - 0.001:g}n",
-                  f"echo POINT {i} {j} $&tin $&tout $&tlow $&thigh $&qvdd $&qin $&vend"]
+                  f"meas tran ibegin find i(Vdd) at=0",
+                  f"meas tran iend find i(Vdd) at={stop - 0.001:g}n",
+                  f"echo POINT {i} {j} $&tin $&tout $&tlow $&thigh $&qvdd $&qin $&vbegin $&vend $&vlate $&ibegin $&iend"]
     lines += [".endc", ".end"]
     name = f"{cell}.{corner.name}.{pin}-{out}.{'rise' if output_edge else 'fall'}"
-    return Deck(name, cell, corner, "arc", "\n".join(lines) + "\n", arc, output_edge, tuple(points))
+    return Deck(name, cell, corner, "arc", "\n".join(lines) + "\n", arc, output_edge, tuple(points), cml, len(description["outputs"]))
 
 
 def leakage_deck(cell, description, corner, netlist, ports):
     """The DC power from all sources, the supply and the inputs' gate leakage, in every input state."""
     vdd, inputs = corner.vdd, description["inputs"]
-    lines = _header(cell, corner, netlist, "leakage")
+    lines = _header(cell, corner, netlist, "leakage", description)
     lines += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", *(f"V{pin} {pin} 0 0" for pin in inputs), _instance(cell, ports), ".control"]
     states = list(itertools.product((0, 1), repeat=len(inputs)))
     for at, state in enumerate(states):

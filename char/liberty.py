@@ -68,6 +68,9 @@ def _cell(cell, description, found):
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
     arcs = found.get("arcs", {})
+    for pin in description.get("analog_inputs", []):
+        lines += [f"    pin ({pin}) {{", "      direction : input;", "      is_analog : true;", "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;", "    }"]
     for pin in description.get("analog_outputs", []):
         lines += [f"    pin ({pin}) {{", "      direction : output;", "      is_analog : true;", "      related_power_pin : VDD;",
                   "      related_ground_pin : VSS;", "    }"]

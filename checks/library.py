@@ -21,11 +21,13 @@ def cells(path=CONFIG):
     return names
 
 
-def view(cell, key, path=CONFIG):
-    """The path of one view of a cell, from [[cell]] or else [library]."""
+def view(cell, key, path=CONFIG, index=None):
+    """The path of one view of a cell, from [[cell]] or else [library]. A list of paths needs the index of one."""
     config = _config(path)
     own = next((entry for entry in config.get("cell", []) if entry["name"] == cell), {})
     pattern = own.get(key, config.get("library", {}).get(key))
+    if isinstance(pattern, list):
+        pattern = pattern[index] if index is not None and index < len(pattern) else None
     if not pattern:
         raise ValueError(f"{path} gives no {key} for {cell}")
     return ROOT / pattern.replace("{cell}", cell)

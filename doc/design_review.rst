@@ -56,8 +56,10 @@ Findings R1 to R12
      - serious
      - A local rppd and MOS filter on VBN in every CML cell, and a VBN strike
        on an eph_cmlbias with eight loads.
-     - The qcrit_bias and qcrit_bias_held_state rows of the critical-charge
-       study, which comes after eph_cmllat.
+     - The local filter of eph_c2m_x1 and rule 4 of ``checks/hardening.py``,
+       which traces VBN from its track and fails if it reaches a gate before a
+       filter resistor. The qcrit_bias and qcrit_bias_held_state rows of the
+       critical-charge study, which come after eph_cmllat.
    * - R5
      - Both readers accept a string record without its pad byte, so the
        cross-read misses the commonest writer slip.
@@ -91,9 +93,9 @@ Findings R1 to R12
        VBN nets of abutted cells.
      - moderate
      - VBN is 0.2 um wide and stops 0.105 um short of each side.
-     - The template header's static check that two abutted ends keep Mn.b.
-       signoff's lef and abutment checks on a cell with the track come with
-       eph_c2m_x1.
+     - The template header's static check that two abutted ends keep Mn.b,
+       and signoff's lef and abutment checks, which pass on eph_cmlbias and
+       eph_c2m_x1 with the track in every pair and flip.
    * - R10
      - OpenROAD may buffer a CML or bias net with a CMOS cell, and the routed
        LVS still passes.
@@ -117,9 +119,10 @@ Findings R1 to R12
      - The rule-2 check and the pair_spacing bench, which come with
        eph_m2c_x1.
 
-Hardening rules 1 and 3, which the review assumed, are read back from every
-built GDS by ``checks/hardening.py`` in each CI run, and the planted fault
-ring_gap shows that check catching an open ring.
+Hardening rules 1, 3 and 4, which the review assumed, are read back from every
+built GDS by ``checks/hardening.py`` in each CI run. The planted faults ring_gap
+and bias_on_vdd show that check catching an open ring and a VBN track off its
+place.
 
 Second review of the plan
 -------------------------

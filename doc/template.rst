@@ -105,7 +105,9 @@ at a site centre stays on a track when the cell is flipped.
 Bias track
 ----------
 
-CML cells take VBN on Metal3, 0.2 um wide, centred on y = 2.94 um, ending
+The generator also writes the row height, the site and the track's numbers to
+``build/template.json``, which the rule-4 check reads, so that the check
+needs no copy of them. CML cells take VBN on Metal3, 0.2 um wide, centred on y = 2.94 um, ending
 0.105 um short of each cell side. Two abutted ends are then 0.21 um apart, the
 Mn.b space, so abutment never joins the VBN nets of two cells and the router
 connects them where it should. The track leaves 0.22 um to the Metal3 tracks on

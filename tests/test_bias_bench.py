@@ -39,15 +39,18 @@ def test_tail_current_at_tt_against_the_hand_calculation(tmp_path):
     """The replica holds VDD/4 across R_L, so a load's tail carries about VDD/(4 R_L).
 
     R_L by hand: 260 ohm/square over 2.6 um of a 0.506 um wide body, plus 70 ohm at each head, is 1476 ohm."""
-    netlist = setup.ROOT / "build" / "extracted" / "eph_cmlbias.spice"
-    assert netlist.is_file(), f"no extracted netlist at {netlist}; make char writes it"
+    extracted = setup.ROOT / "build" / "extracted"
+    for cell in ("eph_cmlbias", "eph_c2m_x1"):
+        assert (extracted / f"{cell}.spice").is_file(), f"no extracted netlist of {cell}; make char writes it"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((extracted / "eph_cmlbias.spice").read_text() + (extracted / "eph_c2m_x1.spice").read_text())
     corner = next(corner for corner in setup.corners() if corner.name == "tt")
     header = tmp_path / "header.spice"
     header.write_text("\n".join([*setup.model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]) + "\n")
     (tmp_path / ".spiceinit").write_text(setup.spiceinit())
     opened = tmp_path / "opened.spice"
     opened.write_text(bias.opened_loop(netlist))
-    common = [f".include {header}", f".include {opened}", f".include {bias.LOAD}"]
+    common = [f".include {header}", f".include {opened}"]
     hand = corner.vdd / (4 * (260 * 2.6 / 0.506 + 2 * 70)) * 1e6
     simulated = bias.tail_current(tmp_path, common, 1)
     assert abs(simulated / hand - 1) < 0.1, f"tail {simulated:.1f} uA, hand calculation {hand:.1f} uA"

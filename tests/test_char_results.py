@@ -21,6 +21,29 @@ def test_settling_limit():
         results.arc_tables(deck, cases.point_lines(deck, end=1.2 * (1 - 0.021)))
 
 
+def test_output_still_moving_late_in_the_run_fails():
+    deck = cases.arc_deck(edge=1)
+    results.arc_tables(deck, cases.point_lines(deck, late=1.2 * (1 - 0.0049)))
+    with pytest.raises(results.MeasureError, match="not settled"):
+        results.arc_tables(deck, cases.point_lines(deck, late=1.2 * (1 - 0.0051)))
+
+
+def test_cml_output_needs_no_rail_but_the_right_direction():
+    rising = cases.arc_deck(edge=1, cml=True)
+    results.arc_tables(rising, cases.point_lines(rising, begin=0.9, end=1.2))
+    with pytest.raises(results.MeasureError, match="not settled"):
+        results.arc_tables(rising, cases.point_lines(rising, begin=1.2, end=0.9))
+
+
+def test_standing_current_is_left_out_of_the_energy():
+    deck = cases.arc_deck(edge=0)
+    quiet = results.arc_tables(deck, cases.point_lines(deck, end=0.0))["energy"][0][0]
+    # A standing 100 uA over the run: the supply's charge grows by its share, and the energy stays
+    i, j, stop = deck.points[0]
+    lines = cases.point_lines(deck, end=0.0, standing=100e-6).replace("-5e-15", str(-5e-15 - 100e-6 * stop * 1e-9), 1)
+    assert results.arc_tables(deck, lines)["energy"][0][0] == pytest.approx(quiet, rel=1e-6)
+
+
 def test_falling_output_must_end_low():
     deck = cases.arc_deck(edge=0)
     with pytest.raises(results.MeasureError, match="ends at"):

@@ -14,6 +14,7 @@ which is why the row is 5.88 um tall instead of the kit's 3.78 um.
 | eph_inv_x1 | inverter, A to Y | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | `doc/datasheets/eph_inv_x1.md` |
 | eph_tap | ptap1 and ntap1 tie, no logic | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | `doc/datasheets/eph_tap.md` |
 | eph_cmlbias | replica bias, VBN on Metal3 | 126 | 355.6 um2 | drc, abutment, lvs, pex, lef, original, liberty, rebuilt, and its four bias rows | `doc/datasheets/eph_cmlbias.md` |
+| eph_c2m_x1 | CMOS A to CML OUTP/OUTN, OUTP following A | 73 | 206.0 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, c2m_swing | `doc/datasheets/eph_c2m_x1.md` |
 
 The areas are those that `signoff run signoff/eph.toml` reported on the cells
 that `make cells` built. No cell is signed off yet, because the routed block and
@@ -48,14 +49,17 @@ judge, and each has short tests of its own under `tests/`.
 | GDS record walker (`checks/gds_records.py`) | every configured cell's GDS, record by record | `tests/faults/gds_odd_string.patch`, a string without its pad byte |
 | Cross-read (`tests/test_gds.py`) | every GDS through klayout.db and gdstk, which must agree on polygons per layer | none of its own, since both readers accept the pad fault |
 | Hardening rules 1 and 3 (`checks/hardening.py`) | every GDS and the CDL's finger counts | `tests/faults/ring_gap.patch`, an open ptap1 ring |
+| Hardening rule 4 (`checks/hardening.py`) | the GDS of every cell that takes VBN, traced from its Metal3 track | `tests/faults/bias_on_vdd.patch`, the VBN track drawn over the VDD rail |
 
 The bias rows of the specification are judged by our bench `benches/bias.py`,
-which signoff runs on the extracted eph_cmlbias at every PVT point. Its
-settling-time, phase-margin and knee calculations in `benches/analysis.py`
-have tests of their own, and `tests/test_bias_bench.py` compares the tail
-current at tt with the hand calculation VDD/(4 R_L). Until eph_c2m_x1 is drawn,
-the bench loads the bias with `benches/c2m_planned.sp`, a schematic copy of the
-planned stage.
+which signoff runs on the extracted eph_cmlbias loaded by one and by eight
+extracted eph_c2m_x1 at every PVT point. Its settling-time, phase-margin and
+knee calculations in `benches/analysis.py` have tests of their own, and
+`tests/test_bias_bench.py` compares the tail current at tt with the hand
+calculation VDD/(4 R_L). The c2m_swing row is judged by `benches/c2m.sp`, and
+`tests/faults/tail_cut.patch`, which cuts the tail of eph_c2m_x1 in its
+description and its CDL alike, must fail that row. `tests/test_char_crosscheck.py`
+compares one delay point of each kind of cell with a second simulation.
 
 The planted faults are `[[fault]]` entries of `signoff/eph.toml`, so every
 sign-off run applies each to a copy of the project and shows the check failing.
