@@ -13,7 +13,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char")
     parser.add_argument("--cells", nargs="*", help="cells of char/cells.toml (default: all of ours)")
     parser.add_argument("--corners", nargs="*", help="corners of the sign-off configuration (default: all)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at once, one thread each")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once, one thread each")
     parser.add_argument("--netlists", default=str(setup.ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(setup.ROOT / "build" / "lib"))
     parser.add_argument("--prefix", default="eph", help="library name prefix")
