@@ -4,13 +4,9 @@ Xbias VBN VDD 0 eph_cmlbias
 Xdut A OUTP OUTN VBN VDD 0 eph_c2m_x1
 Va A 0 0
 
-* Each output drives one input of the planned eph_m2c_x1, a 6/0.13 um gate of its pair.
-* A gate draws no static current, so this load cannot move the static swing.
-XLP loadp OUTP tail 0 sg13_lv_nmos w=6u l=0.13u ng=4
-XLN loadn OUTN tail 0 sg13_lv_nmos w=6u l=0.13u ng=4
-Vload loadp 0 {vdd}
-Vloadn loadn 0 {vdd}
-Itail tail 0 0
+* Each output drives one input of an eph_m2c_x1
+Xload OUTP OUTN Z VBN VDD 0 eph_m2c_x1
+Cz Z 0 10f
 
 .control
 op

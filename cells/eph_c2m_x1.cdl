@@ -6,7 +6,8 @@ MN1 an A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP1 an A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN2 ap an VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP2 ap an VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-* pair with rppd loads
+* pair with rppd loads, interleaved in the layout
+*.PAIR MA MB
 MA OUTN ap t VSS sg13_lv_nmos w=6u l=0.13u ng=4 m=1
 MB OUTP an t VSS sg13_lv_nmos w=6u l=0.13u ng=4 m=1
 XRLN OUTN VDD VDD rppd w=0.5u l=2.6u

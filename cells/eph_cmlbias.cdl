@@ -21,8 +21,9 @@ MC s clkhi t VSS sg13_lv_nmos w=30u l=0.13u ng=20 m=1
 MT t VBN m VSS sg13_lv_nmos w=24u l=0.13u ng=16 m=1
 MB m VBN VSS VSS sg13_lv_nmos w=8.1u l=0.5u ng=6 m=1
 * amplifier: rep on the diode side, so VBN rises with rep
-M1 o1 rep ta VSS sg13_lv_nmos w=2.8u l=0.5u ng=2 m=1
-M2 VBN ref ta VSS sg13_lv_nmos w=2.8u l=0.5u ng=2 m=1
+*.PAIR M1 M2
+M1 o1 rep ta VSS sg13_lv_nmos w=2.8u l=0.25u ng=2 m=1
+M2 VBN ref ta VSS sg13_lv_nmos w=2.8u l=0.25u ng=2 m=1
 M3 o1 o1 VDD VDD sg13_lv_pmos w=8.1u l=0.5u ng=6 m=1
 M4 VBN o1 VDD VDD sg13_lv_pmos w=8.1u l=0.5u ng=6 m=1
 M5 ta nb VSS VSS sg13_lv_nmos w=1.4u l=1u ng=1 m=1

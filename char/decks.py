@@ -25,6 +25,7 @@ class Deck:
     points: tuple = ()
     cml: bool = False  # the arc's output swings below VDD only
     outputs: int = 1   # outputs that switch together
+    swing: float = 0.0  # of the arc's input, over which its capacitance is taken
 
 
 def ramp_ns(slew_ns):
@@ -60,6 +61,18 @@ def _instance(cell, ports):
     return f"Xdut {' '.join(ports)} {cell}"
 
 
+def levels(description, pin, vdd):
+    """(low, high) that an input is driven between: the rails, or for a CML input VDD less its swing and VDD."""
+    swing = description.get("cml_inputs", {}).get(pin)
+    return (vdd - swing, vdd) if swing else (0.0, vdd)
+
+
+def legal(description, state):
+    """Whether an input state keeps every complementary pair complementary."""
+    inputs = description["inputs"]
+    return all(state[inputs.index(a)] != state[inputs.index(b)] for a, b in description.get("complements", []))
+
+
 def input_edge(arc, output_edge):
     return output_edge if arc["sense"] == "positive_unate" else 1 - output_edge
 
@@ -69,11 +82,21 @@ def arc_deck(cell, description, arc, output_edge, corner, netlist, ports, held=N
     vdd = corner.vdd
     pin, out = arc["from"], arc["to"]
     rising_in = input_edge(arc, output_edge)
-    start, end = (0.0, vdd) if rising_in else (vdd, 0.0)
+    low, high = levels(description, pin, vdd)
+    start, end = (low, high) if rising_in else (high, low)
     share = setup.SLEW_UPPER - setup.SLEW_LOWER
     lines = _header(cell, corner, netlist, f"{pin} to {out}, {out} {'rising' if output_edge else 'falling'}", description, held)
-    lines += [".param slew=10p load=1f", "Vdd VDD 0 {vdd}", "Vss VSS 0 0",
-              f"V{pin} {pin} 0 pwl(0 {start:g} {START_NS:g}n {start:g} {{{START_NS:g}n+slew/{share:g}}} {end:g})"]
+
+    def edge(first, last):
+        return f"pwl(0 {first:g} {START_NS:g}n {first:g} {{{START_NS:g}n+slew/{share:g}}} {last:g})"
+
+    lines += [".param slew=10p load=1f", "Vdd VDD 0 {vdd}", "Vss VSS 0 0", f"V{pin} {pin} 0 {edge(start, end)}"]
+    # The complement of a CML input moves with it, the other way
+    if arc.get("complement"):
+        other = arc["complement"]
+        low_other, high_other = levels(description, other, vdd)
+        first, last = (high_other, low_other) if rising_in else (low_other, high_other)
+        lines.append(f"V{other} {other} 0 {edge(first, last)}")
     for other, level in arc.get("side", {}).items():
         lines.append(f"V{other} {other} 0 {vdd * level:g}")
     # Every output carries the table's load, as the arc check loads them
@@ -99,7 +122,7 @@ def arc_deck(cell, description, arc, output_edge, corner, netlist, ports, held=N
         else:
             lines += [f"let {name} = {vdd * share_of:g}" for name, share_of in
                       (("mid", setup.OUTPUT_THRESHOLD), ("low", setup.SLEW_LOWER), ("high", setup.SLEW_UPPER))]
-        lines += [f"meas tran tin when v({pin})={vdd * setup.INPUT_THRESHOLD:g} {cross_in}=1",
+        lines += [f"meas tran tin when v({pin})={low + (high - low) * setup.INPUT_THRESHOLD:g} {cross_in}=1",
                   f"meas tran tout when v({out})=$&mid {cross_out}=1",
                   f"meas tran tlow when v({out})=$&low {cross_out}=1",
                   f"meas tran thigh when v({out})=$&high {cross_out}=1",
@@ -110,18 +133,20 @@ def arc_deck(cell, description, arc, output_edge, corner, netlist, ports, held=N
                   f"echo POINT {i} {j} $&tin $&tout $&tlow $&thigh $&qvdd $&qin $&vbegin $&vend $&vlate $&ibegin $&iend"]
     lines += [".endc", ".end"]
     name = f"{cell}.{corner.name}.{pin}-{out}.{'rise' if output_edge else 'fall'}"
-    return Deck(name, cell, corner, "arc", "\n".join(lines) + "\n", arc, output_edge, tuple(points), cml, len(description["outputs"]))
+    return Deck(name, cell, corner, "arc", "\n".join(lines) + "\n", arc, output_edge, tuple(points), cml, len(description["outputs"]),
+                high - low)
 
 
 def leakage_deck(cell, description, corner, netlist, ports):
-    """The DC power from all sources, the supply and the inputs' gate leakage, in every input state."""
+    """The DC power from all sources, the supply and the inputs' gate leakage, in every legal input state."""
     vdd, inputs = corner.vdd, description["inputs"]
     lines = _header(cell, corner, netlist, "leakage", description)
     lines += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", *(f"V{pin} {pin} 0 0" for pin in inputs), _instance(cell, ports), ".control"]
-    states = list(itertools.product((0, 1), repeat=len(inputs)))
+    states = [state for state in itertools.product((0, 1), repeat=len(inputs)) if legal(description, state)]
     for at, state in enumerate(states):
-        lines += [f"alter V{pin} dc={vdd * level:g}" for pin, level in zip(inputs, state)]
-        sources = [f"{vdd:g} * i(Vdd)"] + [f"{vdd * level:g} * i(V{pin})" for pin, level in zip(inputs, state)]
+        volts = [levels(description, pin, vdd)[level] for pin, level in zip(inputs, state)]
+        lines += [f"alter V{pin} dc={value:g}" for pin, value in zip(inputs, volts)]
+        sources = [f"{vdd:g} * i(Vdd)"] + [f"{value:g} * i(V{pin})" for pin, value in zip(inputs, volts)]
         lines += ["op", f"let watts = -({' + '.join(sources)})", f"echo STATE {at} $&watts"]
     lines += [".endc", ".end"]
     return Deck(f"{cell}.{corner.name}.leakage", cell, corner, "leakage", "\n".join(lines) + "\n", points=tuple(states))

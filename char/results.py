@@ -65,7 +65,7 @@ def arc_tables(deck, text):
         else:
             tables["energy"][i][j] = supplied_pj - (load_pf * vdd ** 2 if deck.edge else 0.0)
         if (i, j) == (setup.CAPACITANCE_SLEW, setup.CAPACITANCE_LOAD):
-            tables["capacitance"] = abs(q_in) / vdd * 1e12
+            tables["capacitance"] = abs(q_in) / (deck.swing or vdd) * 1e12
     return tables
 
 

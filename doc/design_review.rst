@@ -56,9 +56,9 @@ Findings R1 to R12
      - serious
      - A local rppd and MOS filter on VBN in every CML cell, and a VBN strike
        on an eph_cmlbias with eight loads.
-     - The local filter of eph_c2m_x1 and rule 4 of ``checks/hardening.py``,
-       which traces VBN from its track and fails if it reaches a gate before a
-       filter resistor. The qcrit_bias and qcrit_bias_held_state rows of the
+     - The local filters of eph_c2m_x1 and eph_m2c_x1 and rule 4 of
+       ``checks/hardening.py``, which traces VBN from its track and fails if it
+       reaches a gate before a filter resistor. The qcrit_bias and qcrit_bias_held_state rows of the
        critical-charge study, which come after eph_cmllat.
    * - R5
      - Both readers accept a string record without its pad byte, so the
@@ -94,8 +94,8 @@ Findings R1 to R12
      - moderate
      - VBN is 0.2 um wide and stops 0.105 um short of each side.
      - The template header's static check that two abutted ends keep Mn.b,
-       and signoff's lef and abutment checks, which pass on eph_cmlbias and
-       eph_c2m_x1 with the track in every pair and flip.
+       and signoff's lef and abutment checks, which pass on eph_cmlbias,
+       eph_c2m_x1 and eph_m2c_x1 with the track in every pair and flip.
    * - R10
      - OpenROAD may buffer a CML or bias net with a CMOS cell, and the routed
        LVS still passes.
@@ -116,8 +116,13 @@ Findings R1 to R12
      - moderate
      - Rule 2 for every drain stripe, pairs from the CDL, and a failure when
        the count differs from the GDS.
-     - The rule-2 check and the pair_spacing bench, which come with
-       eph_m2c_x1.
+     - ``checks/pairs.py``, which signoff runs as the layout bench for the
+       pair_spacing row. It traces each GDS into nets, finds the pairs by
+       their structure, and fails when their count differs from the CDL's
+       ``*.PAIR`` lines or from the extracted netlist. Every drain finger of
+       one device is measured to the nearest of its partner.
+       ``tests/test_pairs.py`` holds a case just past the limit, both orders
+       of unequal distances, a pair that is not found and a garbled input.
 
 Hardening rules 1, 3 and 4, which the review assumed, are read back from every
 built GDS by ``checks/hardening.py`` in each CI run. The planted faults ring_gap
@@ -128,10 +133,9 @@ Second review of the plan
 -------------------------
 
 Three cases came from a second reading of the plan and the specification, with
-nothing simulated. Each held for the plan. None of the parts they concern is
-built yet, so each stands as a row of our own configuration
-(``signoff/eph.toml``) that is listed in ``signoff/pending`` until its bench
-exists.
+nothing simulated. Each held for the plan, and each stands as a row of our own
+configuration (``signoff/eph.toml``). A row whose bench or cell is not built
+yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +150,9 @@ exists.
        effective 700 ohm swings about 105 mV and passes them, while eph_m2c_x1
        is specified for a 200 mV input.
      - The rows c2m_swing_band and latch_swing_band hold the same figures to
-       200 to 450 mV at every PVT point. Pending until eph_c2m_x1 and
-       eph_cmllat have their benches.
+       200 to 450 mV at every PVT point. c2m_swing_band is judged by
+       ``benches/c2m.sp`` and met. latch_swing_band is pending until
+       eph_cmllat and its bench exist.
    * - qcrit_bias cannot fail
      - With static full-swing inputs, a drop of VBN lowers the tail current of
        every eph_c2m_x1, so both outputs rise toward VDD. The differential
@@ -155,7 +160,7 @@ exists.
        charge. A latch holding state on the same VBN would lose it.
      - The row qcrit_bias_held_state strikes VBN with eph_cmllat cores holding
        each state and eph_m2c_x1 cells among the eight loads, and counts a lost
-       state or a wrong Z. Pending until those cells and the study exist.
+       state or a wrong Z. Pending until eph_cmllat and the study exist.
    * - One strike time for the latch
      - The latch is struck "near the clock edge" at one time. A strike 300 ps
        before the master closes leaves about half of the disturbance at the

@@ -164,15 +164,15 @@ library (eph_ss_1p08V_125C) {
     }
   }
   cell (eph_c2m_x1) {
-    area : 206.035;
-    cell_leakage_power : 1.78437e+08;
+    area : 197.568;
+    cell_leakage_power : 1.77239e+08;
     leakage_power () {
       when : "!A";
-      value : 1.78437e+08;
+      value : 1.77239e+08;
     }
     leakage_power () {
       when : "A";
-      value : 1.78437e+08;
+      value : 1.77239e+08;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -192,9 +192,9 @@ library (eph_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0039486;
-      rise_capacitance : 0.0039486;
-      fall_capacitance : 0.0039486;
+      capacitance : 0.00394861;
+      rise_capacitance : 0.00394861;
+      fall_capacitance : 0.00394861;
       max_transition : 1;
     }
     pin (OUTP) {
@@ -211,44 +211,44 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.04475, 0.050793, 0.063934, 0.090217, 0.13732", \
-            "0.062776, 0.068318, 0.080699, 0.106642, 0.153945", \
-            "0.103535, 0.108404, 0.119006, 0.14226, 0.188745", \
-            "0.171412, 0.176089, 0.186182, 0.206646, 0.249604", \
-            "0.270567, 0.275257, 0.285517, 0.306777, 0.348537" \
+            "0.046791, 0.052694, 0.065568, 0.091089, 0.137013", \
+            "0.064636, 0.070099, 0.082298, 0.107548, 0.153652", \
+            "0.105252, 0.110022, 0.12046, 0.143395, 0.188718", \
+            "0.17313, 0.177745, 0.187698, 0.20793, 0.250542", \
+            "0.272747, 0.277387, 0.287547, 0.308617, 0.350107" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.055966, 0.05999, 0.071906, 0.101718, 0.174128", \
-            "0.057706, 0.062014, 0.07377, 0.102888, 0.174597", \
-            "0.080314, 0.083546, 0.092135, 0.115352, 0.180263", \
-            "0.120558, 0.122551, 0.12969, 0.153155, 0.204771", \
-            "0.19817, 0.19897, 0.2018, 0.2133, 0.26101" \
+            "0.054374, 0.058974, 0.071007, 0.100625, 0.181073", \
+            "0.0561, 0.060947, 0.072819, 0.101749, 0.181511", \
+            "0.078835, 0.082306, 0.090954, 0.113981, 0.186835", \
+            "0.120623, 0.122754, 0.129921, 0.152181, 0.208695", \
+            "0.19826, 0.19915, 0.20212, 0.21365, 0.26054" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.151623, 0.15562, 0.164142, 0.181388, 0.217143", \
-            "0.168708, 0.172702, 0.181231, 0.198481, 0.234236", \
-            "0.212954, 0.216941, 0.225439, 0.242574, 0.278182", \
-            "0.315797, 0.319662, 0.327749, 0.343903, 0.377633", \
-            "0.476947, 0.480927, 0.489407, 0.506457, 0.540797" \
+            "0.158373, 0.162382, 0.170924, 0.18836, 0.22484", \
+            "0.175455, 0.179456, 0.187999, 0.205438, 0.241911", \
+            "0.219594, 0.223583, 0.23208, 0.249397, 0.285726", \
+            "0.322349, 0.3262, 0.334279, 0.350501, 0.385025", \
+            "0.485397, 0.489357, 0.497817, 0.514897, 0.549727" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.034812, 0.036734, 0.042793, 0.062532, 0.13619", \
-            "0.034799, 0.036721, 0.042786, 0.062511, 0.136144", \
-            "0.034738, 0.036641, 0.042739, 0.062455, 0.135778", \
-            "0.036047, 0.037839, 0.043377, 0.061295, 0.130327", \
-            "0.05226, 0.0538, 0.059, 0.07526, 0.12989" \
+            "0.037463, 0.039878, 0.046834, 0.068295, 0.143462", \
+            "0.037455, 0.039854, 0.046821, 0.068275, 0.143412", \
+            "0.037403, 0.039803, 0.046786, 0.068207, 0.143046", \
+            "0.038194, 0.040339, 0.046717, 0.066466, 0.137835", \
+            "0.05437, 0.05632, 0.06224, 0.07992, 0.13673" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.00161282, -0.00330343, -0.00727123, -0.016641, -0.0388368", \
-            "-0.00172631, -0.00342866, -0.00740717, -0.0167778, -0.0389887", \
-            "-0.00285733, -0.00451731, -0.00843284, -0.0177234, -0.0398589", \
-            "-0.00702359, -0.00850699, -0.0120863, -0.0209068, -0.0426483", \
-            "-0.0133701, -0.014595, -0.0177133, -0.0259249, -0.0472315" \
+            "-0.00191095, -0.00357728, -0.00748779, -0.0167624, -0.0388646", \
+            "-0.00203365, -0.00370908, -0.00762843, -0.0169036, -0.0390152", \
+            "-0.00317367, -0.00480551, -0.00866104, -0.0178576, -0.0399012", \
+            "-0.00737211, -0.00882664, -0.0123452, -0.0210687, -0.0427216", \
+            "-0.013845, -0.0150363, -0.0180876, -0.0261939, -0.0474068" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00809557, 0.00608891, 0.00151021, -0.00882851, -0.0319734", \
-            "0.00798423, 0.00598041, 0.00140181, -0.00893691, -0.0320885", \
-            "0.0078346, 0.00583532, 0.00126253, -0.00906937, -0.0322179", \
-            "0.00753366, 0.00555306, 0.00101532, -0.00926887, -0.0323772", \
-            "0.00641007, 0.00451878, 0.00014706, -0.0098977, -0.0328013" \
+            "0.00860444, 0.00659249, 0.00200759, -0.00834441, -0.0315071", \
+            "0.00849231, 0.00648359, 0.00189833, -0.00845562, -0.0316232", \
+            "0.00833148, 0.00632909, 0.00174866, -0.00859904, -0.0317637", \
+            "0.00803098, 0.00604668, 0.00149874, -0.00880303, -0.0319306", \
+            "0.00689395, 0.00499942, 0.000619294, -0.0094419, -0.0323628" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.13326, 0.137598, 0.147133, 0.169634, 0.220537", \
-            "0.150391, 0.154719, 0.164243, 0.186703, 0.237594", \
-            "0.19513, 0.199441, 0.208939, 0.231273, 0.281946", \
-            "0.295978, 0.30021, 0.309354, 0.329922, 0.380062", \
-            "0.445567, 0.449857, 0.459067, 0.477937, 0.522847" \
+            "0.14288, 0.147207, 0.157072, 0.180624, 0.231306", \
+            "0.160009, 0.164323, 0.17417, 0.197679, 0.248341", \
+            "0.204626, 0.208919, 0.218701, 0.242031, 0.292514", \
+            "0.305641, 0.309736, 0.318904, 0.340412, 0.390827", \
+            "0.456927, 0.461027, 0.469987, 0.489017, 0.534957" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.059286, 0.066984, 0.086042, 0.114177, 0.18693", \
-            "0.059297, 0.066987, 0.086103, 0.114242, 0.186968", \
-            "0.058828, 0.066556, 0.08587, 0.114206, 0.187043", \
-            "0.063402, 0.069413, 0.088966, 0.118542, 0.188875", \
-            "0.08446, 0.08687, 0.09718, 0.13279, 0.19632" \
+            "0.077003, 0.083628, 0.097087, 0.12263, 0.195293", \
+            "0.076995, 0.083657, 0.097122, 0.122686, 0.195333", \
+            "0.076485, 0.083257, 0.096936, 0.122708, 0.195432", \
+            "0.079411, 0.086614, 0.101591, 0.126766, 0.19717", \
+            "0.09185, 0.09561, 0.10889, 0.14183, 0.20431" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.175227, 0.178632, 0.18512, 0.196359, 0.219084", \
-            "0.193029, 0.196391, 0.202845, 0.214034, 0.2367", \
-            "0.237343, 0.240684, 0.247087, 0.258195, 0.280494", \
-            "0.339568, 0.342904, 0.349252, 0.360207, 0.381515", \
-            "0.503897, 0.507307, 0.513957, 0.525487, 0.546647" \
+            "0.184548, 0.18789, 0.194367, 0.206117, 0.230209", \
+            "0.202353, 0.205633, 0.212089, 0.223785, 0.247814", \
+            "0.246635, 0.249912, 0.25632, 0.26792, 0.291594", \
+            "0.349208, 0.35247, 0.358796, 0.370167, 0.392874", \
+            "0.515647, 0.518967, 0.525577, 0.537437, 0.559877" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.020847, 0.021991, 0.025863, 0.038154, 0.098463", \
-            "0.020834, 0.021995, 0.025866, 0.038105, 0.098262", \
-            "0.020904, 0.02202, 0.02583, 0.037802, 0.095859", \
-            "0.021876, 0.02291, 0.026436, 0.037439, 0.089183", \
-            "0.02758, 0.0284, 0.03143, 0.04124, 0.08367" \
+            "0.022961, 0.02434, 0.028537, 0.041899, 0.105574", \
+            "0.02296, 0.024343, 0.028526, 0.041864, 0.105385", \
+            "0.023028, 0.024361, 0.028497, 0.041555, 0.103196", \
+            "0.023932, 0.025177, 0.029022, 0.041062, 0.096675", \
+            "0.02958, 0.03064, 0.03405, 0.04472, 0.09047" \
           );
         }
       }
@@ -339,22 +339,221 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00809557, 0.00608891, 0.00151021, -0.00882851, -0.0319734", \
-            "0.00798423, 0.00598041, 0.00140181, -0.00893691, -0.0320885", \
-            "0.0078346, 0.00583532, 0.00126253, -0.00906937, -0.0322179", \
-            "0.00753366, 0.00555306, 0.00101532, -0.00926887, -0.0323772", \
-            "0.00641007, 0.00451878, 0.00014706, -0.0098977, -0.0328013" \
+            "0.00860444, 0.00659249, 0.00200759, -0.00834441, -0.0315071", \
+            "0.00849231, 0.00648359, 0.00189833, -0.00845562, -0.0316232", \
+            "0.00833148, 0.00632909, 0.00174866, -0.00859904, -0.0317637", \
+            "0.00803098, 0.00604668, 0.00149874, -0.00880303, -0.0319306", \
+            "0.00689395, 0.00499942, 0.000619294, -0.0094419, -0.0323628" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.00161282, -0.00330343, -0.00727123, -0.016641, -0.0388368", \
-            "-0.00172631, -0.00342866, -0.00740717, -0.0167778, -0.0389887", \
-            "-0.00285733, -0.00451731, -0.00843284, -0.0177234, -0.0398589", \
-            "-0.00702359, -0.00850699, -0.0120863, -0.0209068, -0.0426483", \
-            "-0.0133701, -0.014595, -0.0177133, -0.0259249, -0.0472315" \
+            "-0.00191095, -0.00357728, -0.00748779, -0.0167624, -0.0388646", \
+            "-0.00203365, -0.00370908, -0.00762843, -0.0169036, -0.0390152", \
+            "-0.00317367, -0.00480551, -0.00866104, -0.0178576, -0.0399012", \
+            "-0.00737211, -0.00882664, -0.0123452, -0.0210687, -0.0427216", \
+            "-0.013845, -0.0150363, -0.0180876, -0.0261939, -0.0474068" \
+          );
+        }
+      }
+    }
+  }
+  cell (eph_m2c_x1) {
+    area : 200.39;
+    cell_leakage_power : 1.70215e+08;
+    leakage_power () {
+      when : "!INP&INN";
+      value : 1.66654e+08;
+    }
+    leakage_power () {
+      when : "INP&!INN";
+      value : 1.73776e+08;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (VBN) {
+      direction : input;
+      is_analog : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (INP) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00896885;
+      rise_capacitance : 0.0089731;
+      fall_capacitance : 0.0089646;
+      max_transition : 1;
+    }
+    pin (INN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0239106;
+      rise_capacitance : 0.0239076;
+      fall_capacitance : 0.0239136;
+      max_transition : 1;
+    }
+    pin (Z) {
+      direction : output;
+      function : "INP";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+      timing () {
+        related_pin : "INP";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.217628, 0.238334, 0.276006, 0.355024, 0.52815", \
+            "0.225714, 0.24642, 0.28408, 0.363091, 0.536222", \
+            "0.262627, 0.28338, 0.321016, 0.399997, 0.573158", \
+            "0.36424, 0.385631, 0.423404, 0.502316, 0.675507", \
+            "0.556597, 0.583067, 0.624107, 0.703427, 0.876447" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.035395, 0.053171, 0.098109, 0.206756, 0.453153", \
+            "0.035455, 0.053208, 0.098127, 0.206758, 0.453153", \
+            "0.035646, 0.053358, 0.098191, 0.206768, 0.453149", \
+            "0.038872, 0.055553, 0.099124, 0.206973, 0.453162", \
+            "0.05426, 0.06954, 0.10762, 0.21026, 0.45417" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.203783, 0.22356, 0.257569, 0.325374, 0.472582", \
+            "0.206913, 0.226702, 0.260714, 0.328511, 0.475715", \
+            "0.222801, 0.242618, 0.276632, 0.344439, 0.491668", \
+            "0.249723, 0.271428, 0.306744, 0.37495, 0.522035", \
+            "0.243607, 0.269447, 0.308597, 0.378237, 0.525567" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.034037, 0.04877, 0.08368, 0.168663, 0.364432", \
+            "0.034078, 0.048794, 0.083694, 0.168665, 0.364431", \
+            "0.034415, 0.049047, 0.083799, 0.168686, 0.364431", \
+            "0.040969, 0.054855, 0.087488, 0.170075, 0.364657", \
+            "0.0539, 0.06787, 0.09763, 0.17542, 0.36728" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "INP";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0168142, 0.0179605, 0.0203425, 0.0248295, 0.0323499", \
+            "0.0169602, 0.0181018, 0.02047, 0.0249244, 0.0323996", \
+            "0.0175963, 0.0187162, 0.0210276, 0.0253724, 0.0327175", \
+            "0.0194207, 0.0204478, 0.022591, 0.0266556, 0.0337067", \
+            "0.0236687, 0.0244841, 0.0262486, 0.0297302, 0.0362254" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "-0.00329112, -0.00422654, -0.00635933, -0.0106996, -0.0181951", \
+            "-0.00339076, -0.00432815, -0.00645904, -0.0107809, -0.0182409", \
+            "-0.0033894, -0.00434593, -0.00649271, -0.0107981, -0.0182093", \
+            "-0.00265877, -0.0036916, -0.00591245, -0.0102352, -0.0175829", \
+            "-0.000405094, -0.0015496, -0.00389477, -0.00825732, -0.0155059" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "INN";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.217628, 0.238334, 0.276006, 0.355024, 0.52815", \
+            "0.225714, 0.24642, 0.28408, 0.363091, 0.536222", \
+            "0.262627, 0.28338, 0.321016, 0.399997, 0.573158", \
+            "0.36424, 0.385631, 0.423404, 0.502316, 0.675507", \
+            "0.556597, 0.583067, 0.624107, 0.703427, 0.876447" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.035395, 0.053171, 0.098109, 0.206756, 0.453153", \
+            "0.035455, 0.053208, 0.098127, 0.206758, 0.453153", \
+            "0.035646, 0.053358, 0.098191, 0.206768, 0.453149", \
+            "0.038872, 0.055553, 0.099124, 0.206973, 0.453162", \
+            "0.05426, 0.06954, 0.10762, 0.21026, 0.45417" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.203783, 0.22356, 0.257569, 0.325374, 0.472582", \
+            "0.206913, 0.226702, 0.260714, 0.328511, 0.475715", \
+            "0.222801, 0.242618, 0.276632, 0.344439, 0.491668", \
+            "0.249723, 0.271428, 0.306744, 0.37495, 0.522035", \
+            "0.243607, 0.269447, 0.308597, 0.378237, 0.525567" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.034037, 0.04877, 0.08368, 0.168663, 0.364432", \
+            "0.034078, 0.048794, 0.083694, 0.168665, 0.364431", \
+            "0.034415, 0.049047, 0.083799, 0.168686, 0.364431", \
+            "0.040969, 0.054855, 0.087488, 0.170075, 0.364657", \
+            "0.0539, 0.06787, 0.09763, 0.17542, 0.36728" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "INN";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0168142, 0.0179605, 0.0203425, 0.0248295, 0.0323499", \
+            "0.0169602, 0.0181018, 0.02047, 0.0249244, 0.0323996", \
+            "0.0175963, 0.0187162, 0.0210276, 0.0253724, 0.0327175", \
+            "0.0194207, 0.0204478, 0.022591, 0.0266556, 0.0337067", \
+            "0.0236687, 0.0244841, 0.0262486, 0.0297302, 0.0362254" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "-0.00329112, -0.00422654, -0.00635933, -0.0106996, -0.0181951", \
+            "-0.00339076, -0.00432815, -0.00645904, -0.0107809, -0.0182409", \
+            "-0.0033894, -0.00434593, -0.00649271, -0.0107981, -0.0182093", \
+            "-0.00265877, -0.0036916, -0.00591245, -0.0102352, -0.0175829", \
+            "-0.000405094, -0.0015496, -0.00389477, -0.00825732, -0.0155059" \
           );
         }
       }

@@ -164,15 +164,15 @@ library (eph_tt_1p20V_25C) {
     }
   }
   cell (eph_c2m_x1) {
-    area : 206.035;
-    cell_leakage_power : 2.51629e+08;
+    area : 197.568;
+    cell_leakage_power : 2.51635e+08;
     leakage_power () {
       when : "!A";
-      value : 2.51629e+08;
+      value : 2.51635e+08;
     }
     leakage_power () {
       when : "A";
-      value : 2.51629e+08;
+      value : 2.51635e+08;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -192,9 +192,9 @@ library (eph_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00406728;
-      rise_capacitance : 0.00406728;
-      fall_capacitance : 0.00406728;
+      capacitance : 0.00406726;
+      rise_capacitance : 0.00406726;
+      fall_capacitance : 0.00406726;
       max_transition : 1;
     }
     pin (OUTP) {
@@ -211,44 +211,44 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.034627, 0.041401, 0.054698, 0.075942, 0.114747", \
-            "0.051292, 0.056749, 0.069072, 0.090275, 0.128949", \
-            "0.078083, 0.082571, 0.092412, 0.114601, 0.155437", \
-            "0.125845, 0.13033, 0.140062, 0.159402, 0.198158", \
-            "0.199577, 0.203937, 0.213407, 0.232587, 0.269117" \
+            "0.036814, 0.043253, 0.055581, 0.075807, 0.114896", \
+            "0.053093, 0.058474, 0.070085, 0.090225, 0.128942", \
+            "0.07974, 0.084127, 0.093778, 0.115386, 0.155032", \
+            "0.127638, 0.13205, 0.141605, 0.160588, 0.198703", \
+            "0.201527, 0.205847, 0.215197, 0.234177, 0.270427" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.04459, 0.047217, 0.056632, 0.080578, 0.153625", \
-            "0.050242, 0.052616, 0.060819, 0.083655, 0.154665", \
-            "0.076206, 0.077815, 0.082875, 0.100252, 0.163188", \
-            "0.106794, 0.108504, 0.114863, 0.135165, 0.181763", \
-            "0.17365, 0.17432, 0.17667, 0.18705, 0.22424" \
+            "0.041959, 0.045228, 0.05495, 0.084467, 0.160222", \
+            "0.047407, 0.050375, 0.058956, 0.086983, 0.161216", \
+            "0.072242, 0.074708, 0.08065, 0.101026, 0.169729", \
+            "0.106168, 0.107924, 0.114058, 0.133462, 0.188397", \
+            "0.17338, 0.1741, 0.17652, 0.18665, 0.22849" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.102935, 0.106409, 0.113665, 0.12809, 0.159827", \
-            "0.119267, 0.122731, 0.129979, 0.144379, 0.176079", \
-            "0.160737, 0.164151, 0.171199, 0.185235, 0.216468", \
-            "0.239312, 0.242622, 0.249395, 0.262797, 0.291834", \
-            "0.346887, 0.350437, 0.357877, 0.372687, 0.402937" \
+            "0.107545, 0.111064, 0.118394, 0.133082, 0.1654", \
+            "0.123864, 0.127371, 0.134673, 0.149341, 0.181625", \
+            "0.16521, 0.168642, 0.175737, 0.190042, 0.221925", \
+            "0.244267, 0.247581, 0.254386, 0.267963, 0.297662", \
+            "0.353807, 0.357357, 0.364827, 0.379757, 0.410557" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.021761, 0.023646, 0.029363, 0.048839, 0.129352", \
-            "0.021723, 0.023614, 0.029336, 0.048791, 0.129207", \
-            "0.021397, 0.023326, 0.029102, 0.048188, 0.12785", \
-            "0.025148, 0.026897, 0.032076, 0.048294, 0.117524", \
-            "0.03781, 0.03956, 0.04495, 0.06075, 0.11325" \
+            "0.023675, 0.025962, 0.03255, 0.05381, 0.136214", \
+            "0.023625, 0.025934, 0.032513, 0.053755, 0.136068", \
+            "0.023312, 0.025642, 0.032255, 0.053142, 0.134778", \
+            "0.02663, 0.028718, 0.034615, 0.052444, 0.124157", \
+            "0.03968, 0.04177, 0.0478, 0.06491, 0.11912" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00291347, 0.000707897, -0.00444599, -0.0164813, -0.0444038", \
-            "0.00253082, 0.000309256, -0.00486381, -0.0168957, -0.0448105", \
-            "0.000341889, -0.0017948, -0.00681484, -0.0186134, -0.0463204", \
-            "-0.00396877, -0.00585833, -0.0104372, -0.0216123, -0.0488146", \
-            "-0.00850179, -0.0101466, -0.0142914, -0.0249364, -0.0517834" \
+            "0.00281397, 0.000640823, -0.00445566, -0.0163943, -0.044224", \
+            "0.00241261, 0.000222087, -0.0048889, -0.0168249, -0.0446467", \
+            "0.000170652, -0.0019333, -0.00689039, -0.018593, -0.0462017", \
+            "-0.00425997, -0.00612068, -0.0106232, -0.0216952, -0.0488025", \
+            "-0.00897374, -0.0105813, -0.0146509, -0.0251761, -0.0519249" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.0102376, 0.00776911, 0.00212397, -0.010639, -0.0392273", \
-            "0.0100558, 0.00758796, 0.00194189, -0.0108224, -0.0394218", \
-            "0.00988066, 0.00741696, 0.0017796, -0.0109746, -0.0395652", \
-            "0.00935056, 0.00693919, 0.0014009, -0.0112102, -0.0396792", \
-            "0.00868404, 0.0063902, 0.00106397, -0.011252, -0.0394855" \
+            "0.0108401, 0.00836896, 0.00271495, -0.0100683, -0.0386784", \
+            "0.0106553, 0.00818407, 0.00252874, -0.0102567, -0.0388771", \
+            "0.0104647, 0.00799736, 0.00234795, -0.0104277, -0.0390416", \
+            "0.00992255, 0.00750633, 0.00195443, -0.01068, -0.0391717", \
+            "0.00917845, 0.00688314, 0.00155274, -0.0107725, -0.0390162" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.08716, 0.091351, 0.101497, 0.125698, 0.165759", \
-            "0.103635, 0.10781, 0.11791, 0.142023, 0.182058", \
-            "0.145764, 0.149841, 0.159587, 0.183274, 0.223214", \
-            "0.21807, 0.221997, 0.230471, 0.25072, 0.293928", \
-            "0.314327, 0.318397, 0.326957, 0.344377, 0.387077" \
+            "0.095574, 0.100158, 0.111311, 0.135017, 0.174012", \
+            "0.11203, 0.116565, 0.127669, 0.151307, 0.190272", \
+            "0.15395, 0.158299, 0.168996, 0.192425, 0.231281", \
+            "0.226146, 0.229972, 0.238693, 0.260135, 0.30253", \
+            "0.323877, 0.327757, 0.336127, 0.353807, 0.397187" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.061257, 0.063505, 0.070428, 0.093404, 0.163447", \
-            "0.061206, 0.063476, 0.07046, 0.093484, 0.163528", \
-            "0.061823, 0.064134, 0.071123, 0.094023, 0.16409", \
-            "0.060755, 0.068905, 0.080056, 0.100327, 0.1671", \
-            "0.07077, 0.07387, 0.08666, 0.11444, 0.17233" \
+            "0.067637, 0.070088, 0.077131, 0.100574, 0.170463", \
+            "0.067595, 0.070081, 0.077181, 0.100651, 0.17055", \
+            "0.068377, 0.070839, 0.077848, 0.101159, 0.171118", \
+            "0.078643, 0.08141, 0.087681, 0.107273, 0.174228", \
+            "0.08094, 0.08585, 0.10002, 0.12163, 0.17922" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.110908, 0.113564, 0.118398, 0.126979, 0.14728", \
-            "0.127987, 0.130577, 0.135308, 0.143745, 0.163673", \
-            "0.169256, 0.171826, 0.176462, 0.184556, 0.203136", \
-            "0.246213, 0.24878, 0.253466, 0.26142, 0.27857", \
-            "0.357437, 0.360177, 0.365327, 0.374107, 0.391317" \
+            "0.116853, 0.119421, 0.124347, 0.133446, 0.155117", \
+            "0.133917, 0.136447, 0.141283, 0.150222, 0.171555", \
+            "0.175253, 0.177753, 0.18247, 0.191062, 0.211165", \
+            "0.25299, 0.255473, 0.260197, 0.268602, 0.28727", \
+            "0.366237, 0.368897, 0.374067, 0.383217, 0.401807" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.011791, 0.013004, 0.01672, 0.028796, 0.102206", \
-            "0.01178, 0.012976, 0.016637, 0.028452, 0.100673", \
-            "0.01179, 0.012899, 0.016308, 0.027116, 0.093588", \
-            "0.013391, 0.014345, 0.017381, 0.02688, 0.082673", \
-            "0.0187, 0.01947, 0.02219, 0.03089, 0.0745" \
+            "0.013143, 0.01452, 0.018635, 0.032269, 0.108381", \
+            "0.01311, 0.014491, 0.018553, 0.031914, 0.107068", \
+            "0.013118, 0.014409, 0.018222, 0.030558, 0.100844", \
+            "0.014642, 0.015813, 0.019245, 0.030081, 0.090659", \
+            "0.02006, 0.02104, 0.02412, 0.03391, 0.08181" \
           );
         }
       }
@@ -339,22 +339,221 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.0102376, 0.00776911, 0.00212397, -0.010639, -0.0392273", \
-            "0.0100558, 0.00758796, 0.00194189, -0.0108224, -0.0394218", \
-            "0.00988066, 0.00741696, 0.0017796, -0.0109746, -0.0395652", \
-            "0.00935056, 0.00693919, 0.0014009, -0.0112102, -0.0396792", \
-            "0.00868404, 0.0063902, 0.00106397, -0.011252, -0.0394855" \
+            "0.0108401, 0.00836896, 0.00271495, -0.0100683, -0.0386784", \
+            "0.0106553, 0.00818407, 0.00252874, -0.0102567, -0.0388771", \
+            "0.0104647, 0.00799736, 0.00234795, -0.0104277, -0.0390416", \
+            "0.00992255, 0.00750633, 0.00195443, -0.01068, -0.0391717", \
+            "0.00917845, 0.00688314, 0.00155274, -0.0107725, -0.0390162" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00291347, 0.000707897, -0.00444599, -0.0164813, -0.0444038", \
-            "0.00253082, 0.000309256, -0.00486381, -0.0168957, -0.0448105", \
-            "0.000341889, -0.0017948, -0.00681484, -0.0186134, -0.0463204", \
-            "-0.00396877, -0.00585833, -0.0104372, -0.0216123, -0.0488146", \
-            "-0.00850179, -0.0101466, -0.0142914, -0.0249364, -0.0517834" \
+            "0.00281397, 0.000640823, -0.00445566, -0.0163943, -0.044224", \
+            "0.00241261, 0.000222087, -0.0048889, -0.0168249, -0.0446467", \
+            "0.000170652, -0.0019333, -0.00689039, -0.018593, -0.0462017", \
+            "-0.00425997, -0.00612068, -0.0106232, -0.0216952, -0.0488025", \
+            "-0.00897374, -0.0105813, -0.0146509, -0.0251761, -0.0519249" \
+          );
+        }
+      }
+    }
+  }
+  cell (eph_m2c_x1) {
+    area : 200.39;
+    cell_leakage_power : 2.44996e+08;
+    leakage_power () {
+      when : "!INP&INN";
+      value : 2.41848e+08;
+    }
+    leakage_power () {
+      when : "INP&!INN";
+      value : 2.48145e+08;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (VBN) {
+      direction : input;
+      is_analog : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (INP) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00918383;
+      rise_capacitance : 0.00918715;
+      fall_capacitance : 0.0091805;
+      max_transition : 1;
+    }
+    pin (INN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.025495;
+      rise_capacitance : 0.025489;
+      fall_capacitance : 0.025501;
+      max_transition : 1;
+    }
+    pin (Z) {
+      direction : output;
+      function : "INP";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+      timing () {
+        related_pin : "INP";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.13519, 0.148326, 0.172301, 0.222744, 0.333249", \
+            "0.144627, 0.157776, 0.181748, 0.232183, 0.342694", \
+            "0.180246, 0.193549, 0.217528, 0.267927, 0.378464", \
+            "0.255597, 0.27089, 0.295904, 0.346398, 0.45681", \
+            "0.378477, 0.398067, 0.426957, 0.478167, 0.588467" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.022224, 0.033673, 0.062722, 0.133044, 0.292433", \
+            "0.02237, 0.03379, 0.062751, 0.133053, 0.292435", \
+            "0.02309, 0.034314, 0.062995, 0.133109, 0.29244", \
+            "0.029661, 0.039909, 0.066, 0.134141, 0.292674", \
+            "0.0419, 0.05268, 0.07533, 0.13805, 0.2942" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.154402, 0.167765, 0.189472, 0.230649, 0.318845", \
+            "0.15877, 0.172139, 0.193856, 0.235031, 0.323226", \
+            "0.177399, 0.190872, 0.212645, 0.253831, 0.342033", \
+            "0.204801, 0.220386, 0.244141, 0.286174, 0.374437", \
+            "0.211987, 0.231017, 0.258937, 0.303717, 0.392757" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.024214, 0.033232, 0.053417, 0.103287, 0.220656", \
+            "0.024275, 0.03327, 0.053434, 0.10329, 0.220658", \
+            "0.024838, 0.033732, 0.053663, 0.103353, 0.220657", \
+            "0.031331, 0.040288, 0.058796, 0.105924, 0.221422", \
+            "0.04195, 0.05195, 0.06976, 0.11305, 0.2254" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "INP";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.020299, 0.0216382, 0.0243895, 0.0293313, 0.0368041", \
+            "0.0205369, 0.0218677, 0.0245902, 0.0294773, 0.0368817", \
+            "0.0215307, 0.0228142, 0.0254376, 0.0301555, 0.0373839", \
+            "0.0242597, 0.0253809, 0.0277376, 0.032028, 0.0388317", \
+            "0.0304552, 0.031246, 0.0330302, 0.0364674, 0.0425037" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "-0.00426413, -0.00543579, -0.00797557, -0.0128415, -0.0203307", \
+            "-0.00438999, -0.00556411, -0.00810186, -0.0129387, -0.0203802", \
+            "-0.00432341, -0.0055337, -0.00810215, -0.0129211, -0.0202925", \
+            "-0.00322538, -0.00455928, -0.00725982, -0.0121238, -0.0194109", \
+            "-1.392e-06, -0.00152266, -0.0044128, -0.009338, -0.0164835" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "INN";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.13519, 0.148326, 0.172301, 0.222744, 0.333249", \
+            "0.144627, 0.157776, 0.181748, 0.232183, 0.342694", \
+            "0.180246, 0.193549, 0.217528, 0.267927, 0.378464", \
+            "0.255597, 0.27089, 0.295904, 0.346398, 0.45681", \
+            "0.378477, 0.398067, 0.426957, 0.478167, 0.588467" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.022224, 0.033673, 0.062722, 0.133044, 0.292433", \
+            "0.02237, 0.03379, 0.062751, 0.133053, 0.292435", \
+            "0.02309, 0.034314, 0.062995, 0.133109, 0.29244", \
+            "0.029661, 0.039909, 0.066, 0.134141, 0.292674", \
+            "0.0419, 0.05268, 0.07533, 0.13805, 0.2942" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.154402, 0.167765, 0.189472, 0.230649, 0.318845", \
+            "0.15877, 0.172139, 0.193856, 0.235031, 0.323226", \
+            "0.177399, 0.190872, 0.212645, 0.253831, 0.342033", \
+            "0.204801, 0.220386, 0.244141, 0.286174, 0.374437", \
+            "0.211987, 0.231017, 0.258937, 0.303717, 0.392757" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.024214, 0.033232, 0.053417, 0.103287, 0.220656", \
+            "0.024275, 0.03327, 0.053434, 0.10329, 0.220658", \
+            "0.024838, 0.033732, 0.053663, 0.103353, 0.220657", \
+            "0.031331, 0.040288, 0.058796, 0.105924, 0.221422", \
+            "0.04195, 0.05195, 0.06976, 0.11305, 0.2254" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "INN";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.020299, 0.0216382, 0.0243895, 0.0293313, 0.0368041", \
+            "0.0205369, 0.0218677, 0.0245902, 0.0294773, 0.0368817", \
+            "0.0215307, 0.0228142, 0.0254376, 0.0301555, 0.0373839", \
+            "0.0242597, 0.0253809, 0.0277376, 0.032028, 0.0388317", \
+            "0.0304552, 0.031246, 0.0330302, 0.0364674, 0.0425037" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "-0.00426413, -0.00543579, -0.00797557, -0.0128415, -0.0203307", \
+            "-0.00438999, -0.00556411, -0.00810186, -0.0129387, -0.0203802", \
+            "-0.00432341, -0.0055337, -0.00810215, -0.0129211, -0.0202925", \
+            "-0.00322538, -0.00455928, -0.00725982, -0.0121238, -0.0194109", \
+            "-1.392e-06, -0.00152266, -0.0044128, -0.009338, -0.0164835" \
           );
         }
       }

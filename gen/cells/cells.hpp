@@ -18,6 +18,7 @@ BuiltCell eph_inv_x1();
 BuiltCell eph_tap();
 BuiltCell eph_cmlbias();
 BuiltCell eph_c2m_x1();
+BuiltCell eph_m2c_x1();
 
 const std::vector<Entry>& library();
 

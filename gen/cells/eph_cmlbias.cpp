@@ -22,6 +22,11 @@ constexpr Nm nmos_top = 1980;
 constexpr Nm gate_y = 2290;                  // centre of the NMOS gate contacts
 constexpr Nm low_strap = 840;
 constexpr Nm high_strap = 1560;
+// The amplifier pair's drains on slim straps, and where ref lands above the rep line
+constexpr Nm o1_strap = 1260;
+constexpr Nm vbn_strap = 1680;
+constexpr Nm slim = 200;
+constexpr Nm ref_landing = 2940;
 constexpr Nm o1_run = 2100;                  // Metal3, below the VBN track
 constexpr Nm pmos_bottom = 3990;
 constexpr Nm pmos_gate_y = 3680;
@@ -72,8 +77,9 @@ BuiltCell eph_cmlbias() {
     };
     const PlacedMos m6 = nmos("M6", "nb", "nb", "VSS", 1400, 1, 1000, 540, 0);
     const PlacedMos m5 = nmos("M5", "ta", "nb", "VSS", 1400, 1, 1000, 3020, 0);
-    const PlacedMos m2 = nmos("M2", "VBN", "ref", "ta", 2800, 2, 500, 5500, 0);
-    const PlacedMos m1 = nmos("M1", "o1", "rep", "ta", 2800, 2, 500, 8360, 1);
+    // The amplifier's input pair, interleaved: M2 takes ref and drives VBN, M1 takes rep and drives o1.
+    // Its gates are 0.25 um long, so that its drain stripes lie within rule 2's distance.
+    const PlacedPair pair = cell.pair({"M2", "M1", "ta", "VBN", "o1", "ref", "rep", 1400, 250, 2, 5500, nmos_top - 1400});
     const PlacedMos md = nmos("MD", "rep", "VDD", "s", 18000, 12, 130, 11220, 6);
     const PlacedMos mc = nmos("MC", "s", "clkhi", "t", 30000, 20, 130, 18440, 10);
     const PlacedMos mt = nmos("MT", "t", "VBN", "m", 24000, 16, 130, 29740, 8);
@@ -88,16 +94,16 @@ BuiltCell eph_cmlbias() {
         for (const Rect& column : m->drain_metal) to_rail(column, 0, "VSS");
 
     // Straps: low and high Metal2 across the chained devices
-    const Nm o1_riser = (m2.activ.x1 + m1.activ.x0) / 2;
-    const Nm vbn_riser = (m5.activ.x1 + m2.activ.x0) / 2;
-    const Nm rep_riser = (m1.activ.x1 + md.activ.x0) / 2;
-    cell.strap(m5, Terminal::drain, low_strap, "ta");
-    cell.strap(m2, Terminal::source, low_strap, "ta");
-    cell.strap(m1, Terminal::source, low_strap, "ta");
-    cell.metal(Metal2, {centre(m5.drain_metal.front()), low_strap - half_wire, centre(m1.source_metal.back()), low_strap + half_wire}, "ta");
+    // The pair's three nets take slim straps; o1 leaves on Metal3 right of the pair, then rep rises
+    const Nm vbn_riser = (m5.activ.x1 + pair.activ.x0) / 2;
+    const Nm o1_exit = pair.activ.x1 + 380;
+    const Nm rep_riser = o1_exit + 550;
+    cell.strap(m5, Terminal::drain, low_strap, "ta", 0, 0, slim);
+    cell.strap(pair.source_metal, low_strap, "ta", 0, 0, slim);
+    cell.metal(Metal2, {centre(m5.drain_metal.front()), low_strap - slim / 2, centre(pair.source_metal.back()), low_strap + slim / 2}, "ta");
     auto reach = [&](const Rect& column, Nm riser_x) { return column.x0 - riser_x + half_wire; };
-    cell.strap(m2, Terminal::drain, high_strap, "VBN", reach(m2.drain_metal.front(), vbn_riser));
-    cell.strap(m1, Terminal::drain, high_strap, "o1", reach(m1.drain_metal.front(), o1_riser));
+    cell.strap(pair.drain_a_metal, vbn_strap, "VBN", reach(pair.drain_a_metal.front(), vbn_riser), 0, slim);
+    cell.strap(pair.drain_b_metal, o1_strap, "o1", 0, o1_exit + half_wire - pair.drain_b_metal.back().x1, slim);
     cell.strap(md, Terminal::drain, low_strap, "rep", reach(md.drain_metal.front(), rep_riser));
     cell.strap(md, Terminal::source, high_strap, "s");
     cell.strap(mc, Terminal::drain, high_strap, "s");
@@ -111,14 +117,20 @@ BuiltCell eph_cmlbias() {
 
     // Gate contacts onto Metal2
     const std::vector<std::pair<const PlacedMos*, const char*>> gates{
-        {&m6, "nb"}, {&m5, "nb"}, {&m2, "ref"}, {&m1, "rep"}, {&md, "VDD"}, {&mc, "clkhi"}, {&mt, "VBN"}, {&mb, "VBN"}, {&mcap, "VBN"}, {&mcap2, "VBN"}};
+        {&m6, "nb"}, {&m5, "nb"}, {&md, "VDD"}, {&mc, "clkhi"}, {&mt, "VBN"}, {&mb, "VBN"}, {&mcap, "VBN"}, {&mcap2, "VBN"}};
     for (const auto& [m, net] : gates) cell.via1(centre(m->gate_metal), gate_y, net);
+    const Rect& ref_pad = pair.gate_a_metal.front();
+    const Rect& rep_pad = pair.gate_b_metal.front();
+    cell.via1(centre(rep_pad), gate_y, "rep");
+    // ref climbs on Metal1 above the rep line, to be met from above
+    cell.metal(Metal1, {ref_pad.x0, ref_pad.y0, ref_pad.x1, ref_landing + half_wire}, "ref");
+    cell.via1(centre(ref_pad), ref_landing, "ref");
     // nb: M6 is a diode, and M5 mirrors it
     cell.via1(centre(m6.drain_metal.front()), high_strap, "nb");
     riser(centre(m6.drain_metal.front()), high_strap, gate_y, "nb");
     // VBN: amplifier output, stack and capacitor gates, up to the track
     const Rect track = cell.bias_track();
-    riser(vbn_riser, high_strap, track.centre_y(), "VBN");
+    riser(vbn_riser, vbn_strap, track.centre_y(), "VBN");
     cell.via2(vbn_riser, track.centre_y(), "VBN");
     for (const PlacedMos* m : {&mt, &mb, &mcap, &mcap2}) {
         riser(centre(m->gate_metal), gate_y, track.centre_y(), "VBN");
@@ -126,9 +138,10 @@ BuiltCell eph_cmlbias() {
     }
     // rep: replica drain, amplifier input and R_L
     riser(rep_riser, low_strap, track_a, "rep");
-    cell.metal(Metal2, {centre(m1.gate_metal) - half_wire, gate_y - half_wire, rep_riser + half_wire, gate_y + half_wire}, "rep");
-    // o1: amplifier's diode side, over to the PMOS mirror
-    riser(o1_riser, high_strap, o1_run, "o1");
+    cell.metal(Metal2, {centre(rep_pad) - half_wire, gate_y - half_wire, rep_riser + half_wire, gate_y + half_wire}, "rep");
+    // o1: amplifier's diode side, up on Metal3 and over to the PMOS mirror
+    cell.via2(o1_exit, o1_strap, "o1");
+    cell.metal(Metal3, {o1_exit - 100, o1_strap - 100, o1_exit + 100, o1_run + 100}, "o1");
 
     // PMOS mirror over the capacitor
     auto pmos = [&](const char* name, const char* drain, Nm x, int contact_gate) {
@@ -151,7 +164,8 @@ BuiltCell eph_cmlbias() {
     riser(m4_drop, pmos_strap, track.centre_y(), "VBN");
     cell.via2(m4_drop, track.centre_y(), "VBN");
     // o1 crosses the cell on Metal3 below the VBN track
-    run3(o1_riser, centre(m4.gate_metal), o1_run, "o1");
+    cell.via2(centre(m4.gate_metal), o1_run, "o1");
+    cell.metal(Metal3, {o1_exit - 100, o1_run - 100, centre(m4.gate_metal) + 145, o1_run + 100}, "o1");
     riser(centre(m4.gate_metal), o1_run, pmos_gate_y, "o1");
 
     // Resistor rows: the divider above, the amplifier's bias chain and R_L below
@@ -203,8 +217,8 @@ BuiltCell eph_cmlbias() {
     // ref to the amplifier
     cell.via1(ref_tap, upper_y, "ref");
     riser(ref_tap, upper_y, track_c, "ref");
-    run3(ref_tap, centre(m2.gate_metal), track_c, "ref");
-    riser(centre(m2.gate_metal), track_c, gate_y, "ref");
+    run3(ref_tap, centre(ref_pad), track_c, "ref");
+    riser(centre(ref_pad), track_c, ref_landing, "ref");
     // nb from the bias chain, straight down to the mirror's gates
     const Nm nb_end = chain.front().left_metal.centre_x();
     cell.via1(nb_end, lower_y, "nb");

@@ -2,14 +2,17 @@
 
 namespace eph::cells {
 
-InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const std::string& output, const std::string& name) {
+InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const std::string& output, const std::string& name,
+                        Nm n_width, Nm p_width) {
     using namespace row;
     const Nm input_track = x + metal2_track_offset + 1 * metal2_track_pitch;
     const Nm output_track = x + metal2_track_offset + 2 * metal2_track_pitch;
 
     // Devices, drains on the output track and gate contacts on the input track
-    const PlacedMos n = cell.mos({"MN" + name, Channel::n, output, input, "VSS", 740, 130, 1, x + 540, 480, input_track});
-    const PlacedMos p = cell.mos({"MP" + name, Channel::p, output, input, "VDD", 1120, 130, 1, x + 540, 4000, input_track});
+    // A wide PMOS moves down so that its gate stays in the PMOS region
+    const PlacedMos n = cell.mos({"MN" + name, Channel::n, output, input, "VSS", n_width, 130, 1, x + 540, 480, input_track});
+    const PlacedMos p = cell.mos({"MP" + name, Channel::p, output, input, "VDD", p_width, 130, 1, x + 540,
+                                  std::min<Nm>(4000, pmos_gate_top - p_width), input_track});
 
     // Sources to the rails
     const Rect& ns = n.source_metal.front();

@@ -131,12 +131,13 @@ void CellBuilder::pin(const std::string& net, const Rect& rect, const Layer& lay
                                   {rect.centre_x() - rect.centre_x() % Grid.value, rect.centre_y() - rect.centre_y() % Grid.value}, net});
 }
 
-void CellBuilder::via1(Nm x, Nm y, const std::string& net) {
+void CellBuilder::via1(Nm x, Nm y, const std::string& net, Nm pad_height) {
     const Rect cut{x - V1a.value / 2, y - V1a.value / 2, x + V1a.value / 2, y + V1a.value / 2};
     if (cut.x0 % Grid.value || cut.y0 % Grid.value) throw LayoutError(built_.cell.name + ": Via1 at " + at(cut) + " is off the grid");
+    if (pad_height < V1a.value + 2 * M2c.value) throw LayoutError(built_.cell.name + ": Via1 pad at " + at(cut) + " breaks M2.c");
     built_.cell.add(Via1, cut, net);
     built_.cell.add(Metal1, cut.grown(V1c1.value), net);
-    built_.cell.add(Metal2, cut.grown(M2c1.value), net);
+    built_.cell.add(Metal2, cut.grown(M2c1.value, (pad_height - V1a.value) / 2), net);
 }
 
 void CellBuilder::via2(Nm x, Nm y, const std::string& net) {
@@ -147,17 +148,20 @@ void CellBuilder::via2(Nm x, Nm y, const std::string& net) {
     built_.cell.add(Metal3, cut.grown(M3c1.value), net);
 }
 
-Rect CellBuilder::strap(const PlacedMos& device, Terminal terminal, Nm y, const std::string& net, Nm extend_left, Nm extend_right) {
-    const auto& columns = terminal == Terminal::source ? device.source_metal : device.drain_metal;
-    if (columns.empty()) throw LayoutError(built_.cell.name + ": strap over a device without such columns");
+Rect CellBuilder::strap(const std::vector<Rect>& columns, Nm y, const std::string& net, Nm extend_left, Nm extend_right, Nm width) {
+    if (columns.empty()) throw LayoutError(built_.cell.name + ": strap of " + net + " over no column");
     for (const Rect& column : columns) {
         if (y - V1a.value / 2 < column.y0 || y + V1a.value / 2 > column.y1)
             throw LayoutError(built_.cell.name + ": strap of " + net + " at y = " + microns(y) + " misses a column at " + at(column));
-        via1(column.centre_x(), y, net);
+        via1(column.centre_x(), y, net, std::min(width, strap_width));
     }
-    const Rect strap{columns.front().x0 - extend_left, y - strap_width / 2, columns.back().x1 + extend_right, y + strap_width / 2};
+    const Rect strap{columns.front().x0 - extend_left, y - width / 2, columns.back().x1 + extend_right, y + width / 2};
     metal(Metal2, strap, net);
     return strap;
+}
+
+Rect CellBuilder::strap(const PlacedMos& device, Terminal terminal, Nm y, const std::string& net, Nm extend_left, Nm extend_right, Nm width) {
+    return strap(terminal == Terminal::source ? device.source_metal : device.drain_metal, y, net, extend_left, extend_right, width);
 }
 
 Rect CellBuilder::bias_track() {
@@ -209,7 +213,6 @@ PlacedResistor CellBuilder::resistor(const Resistor& r) {
     c.add(Cont, right_bar, r.right);
     metal(Metal1, placed.left_metal, r.left);
     metal(Metal1, placed.right_metal, r.right);
-    built_.resistors.push_back(r);
     return placed;
 }
 
@@ -287,7 +290,59 @@ PlacedMos CellBuilder::mos(const Mos& d) {
     }
 
     if (d.channel == Channel::p) has_pmos_ = true;
-    built_.devices.push_back(d);
+    return placed;
+}
+
+PlacedPair CellBuilder::pair(const Pair& p) {
+    if (p.fingers < 2 || p.fingers % 2) throw LayoutError(built_.cell.name + ": pair " + p.name_a + "/" + p.name_b + " needs an even finger count");
+    const int drains = p.fingers;  // drain columns of both devices together
+    const Nm pitch = Cnta.value + 2 * Cntf.value + p.length;
+    const Nm activ_width = 2 * Cntc.value + Cnta.value + 2 * drains * pitch;
+    PlacedPair placed;
+    placed.activ = {p.x, p.y, p.x + activ_width, p.y + p.width};
+    std::vector<Rect> gates;
+    for (int i = 0; i < 2 * drains; ++i) {
+        const Nm gx = p.x + Cntc.value + Cnta.value + Cntf.value + i * pitch;
+        gates.push_back({gx, p.y, gx + p.length, p.y + p.width});
+    }
+
+    // Region checks as for one device of the pair's channel
+    const Nm contact_y0 = p.y + p.width + gate_contact_gap;
+    Cell& c = built_.cell;
+    c.add(Activ, placed.activ);
+    for (int k = 0; k < drains; ++k) {
+        const bool a = k % 2 == 0;
+        const Rect& left = gates[2 * k];
+        const Rect& right = gates[2 * k + 1];
+        const Nm centre = (left.x1 + right.x0) / 2;
+        const Rect contact{centre - Cnta.value / 2, contact_y0, centre + Cnta.value / 2, contact_y0 + Cnta.value};
+        const Rect bar{left.x0, contact.y0 - Cntd.value, right.x1, contact.y1 + Cntd.value};
+        const std::string& gate = a ? p.gate_a : p.gate_b;
+        check_region({a ? p.name_a : p.name_b, Channel::n, "", gate, "", p.width, p.length, 2, p.x, p.y, centre}, placed.activ, {left, right}, bar);
+        for (const Rect& g : {left, right}) c.add(GatPoly, {g.x0, g.y0 - Gatc.value, g.x1, bar.y0}, gate);
+        c.add(GatPoly, bar, gate);
+        c.add(Cont, contact, gate);
+        const Rect pad = contact.grown(gate_pad_margin);
+        metal(Metal1, pad, gate);
+        (a ? placed.gate_a_metal : placed.gate_b_metal).push_back(pad);
+        device_areas_.push_back(span(placed.activ, bar));
+    }
+
+    // Columns: sources between every two drains, drains alternating a and b
+    for (int i = 0; i <= 2 * drains; ++i) {
+        const std::string& net = i % 2 == 0 ? p.source : ((i / 2) % 2 == 0 ? p.drain_a : p.drain_b);
+        const Nm x = p.x + Cntc.value + i * pitch;
+        const Nm left = i == 0 ? placed.activ.x0 : gates[i - 1].x1;
+        const Nm right = i == 2 * drains ? placed.activ.x1 : gates[i].x0;
+        built_.diffusion_area_nm2[net] += (right - left) * p.width;
+        const auto contacts = contact_column(x, p.y, p.y + p.width);
+        for (const Rect& contact : contacts) c.add(Cont, contact, net);
+        const Rect strip{x - column_metal_margin, contacts.front().y0 - M1c1.value, x + Cnta.value + column_metal_margin, contacts.back().y1 + M1c1.value};
+        metal(Metal1, strip, net);
+        (i % 2 == 0 ? placed.source_metal : (i / 2) % 2 == 0 ? placed.drain_a_metal : placed.drain_b_metal).push_back(strip);
+    }
+    built_.gate_area_nm2[p.gate_a] += p.fingers * p.width * p.length;
+    built_.gate_area_nm2[p.gate_b] += p.fingers * p.width * p.length;
     return placed;
 }
 

@@ -57,6 +57,27 @@ struct PlacedMos {
 
 enum class Terminal { source, drain };
 
+// Two NMOS devices of a differential pair interleaved in one Activ strip, so that
+// every drain stripe of one lies beside a drain stripe of the other. The
+// columns run source, drain a, source, drain b, source and so on, each drain
+// between two fingers of its own device, and each such pair of fingers has
+// its own short poly bar with one gate contact over the drain.
+struct Pair {
+    std::string name_a, name_b;  // instance names in the CDL
+    std::string source, drain_a, drain_b, gate_a, gate_b;
+    Nm width;                    // per finger
+    Nm length = sg13g2::Gata.value;
+    int fingers;                 // per device, even
+    Nm x = 0;
+    Nm y = 0;
+};
+
+struct PlacedPair {
+    Rect activ;
+    std::vector<Rect> source_metal, drain_a_metal, drain_b_metal;  // Metal1 over each column
+    std::vector<Rect> gate_a_metal, gate_b_metal;                  // Metal1 over each gate contact
+};
+
 // Horizontal rppd of width w, body from x to x + length, bottom edge at y
 struct Resistor {
     std::string name;  // instance name in the CDL
@@ -78,8 +99,6 @@ struct BuiltCell {
     Cell cell;
     std::string lef_class;
     std::vector<Port> ports;
-    std::vector<Mos> devices;
-    std::vector<Resistor> resistors;
     std::map<std::string, Nm> gate_area_nm2;       // by net, for LEF antenna data
     std::map<std::string, Nm> diffusion_area_nm2;  // by net
 };
@@ -90,6 +109,7 @@ public:
 
     void port(const std::string& name, Direction direction, Use use);
     PlacedMos mos(const Mos& device);
+    PlacedPair pair(const Pair& pair);
     PlacedResistor resistor(const Resistor& resistor);
     void metal(const Layer& layer, const Rect& rect, const std::string& net);
     // A shape on a layer that carries no net, such as an implant or a marker
@@ -97,10 +117,12 @@ public:
     // Metal shape that is also the port's pin, with its label at the centre
     void pin(const std::string& net, const Rect& rect, const Layer& layer = sg13g2::Metal1);
     // Via cuts with pads that meet the end cap rules on both layers
-    void via1(Nm x, Nm y, const std::string& net);
+    void via1(Nm x, Nm y, const std::string& net, Nm pad_height = 290);
     void via2(Nm x, Nm y, const std::string& net);
-    // Metal2 strap at centre y over every column of one terminal, with a Via1 on each
-    Rect strap(const PlacedMos& device, Terminal terminal, Nm y, const std::string& net, Nm extend_left = 0, Nm extend_right = 0);
+    // Metal2 strap at centre y over every column of one terminal, with a Via1 on each.
+    // A slim strap of 0.2 um keeps M2.c on its sides, so straps fit on a 0.42 um pitch.
+    Rect strap(const std::vector<Rect>& columns, Nm y, const std::string& net, Nm extend_left = 0, Nm extend_right = 0, Nm width = 300);
+    Rect strap(const PlacedMos& device, Terminal terminal, Nm y, const std::string& net, Nm extend_left = 0, Nm extend_right = 0, Nm width = 300);
     // The template's Metal3 VBN track across the cell, as the VBN pin
     Rect bias_track();
     // A contact on the inner side of the ptap1 ring (n) or the ntap1 ring (p) at x, on a bump of tie Activ

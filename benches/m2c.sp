@@ -1,0 +1,27 @@
+* eph_m2c_x1 duty cycle of Z for a 1 GHz square input of 200 mV single-ended swing, 20 ps edges, into 10 fF
+Vdd VDD 0 {vdd}
+Vbias vbias 0 {vdd}
+Xbias VBN vbias 0 eph_cmlbias
+Vp INP 0 pulse({vdd - 0.2} {vdd} 0.2n 20p 20p 480p 1n)
+Vn INN 0 pulse({vdd} {vdd - 0.2} 0.2n 20p 20p 480p 1n)
+Xdut INP INN Z VBN VDD 0 eph_m2c_x1
+Cz Z 0 10f
+
+.control
+tran 1p 9.2n 0 2p
+* Z is judged at VDD/2, and the duty cycle is its high time over four periods after five to settle
+meas tran supply find v(VDD) at=0
+let half = supply / 2
+meas tran first when v(Z)=$&half rise=5
+meas tran last when v(Z)=$&half rise=9
+meas tran fall5 when v(Z)=$&half fall=5
+meas tran fall6 when v(Z)=$&half fall=6
+meas tran fall7 when v(Z)=$&half fall=7
+meas tran fall8 when v(Z)=$&half fall=8
+meas tran rise6 when v(Z)=$&half rise=6
+meas tran rise7 when v(Z)=$&half rise=7
+meas tran rise8 when v(Z)=$&half rise=8
+let duty = (fall5 - first + fall6 - rise6 + fall7 - rise7 + fall8 - rise8) / (last - first) * 100
+echo duty_pct = $&duty
+.endc
+.end

@@ -1,0 +1,25 @@
+* eph_m2c_x1: CML pair INP/INN to CMOS output Z, Z following INP
+.SUBCKT eph_m2c_x1 INP INN Z VBN VDD VSS
+*.PININFO INP:I INN:I Z:O VBN:I VDD:B VSS:B
+* pair with a PMOS mirror load, interleaved in the layout: y follows INP
+*.PAIR M1 M2
+M1 x INP t VSS sg13_lv_nmos w=6u l=0.13u ng=4 m=1
+M2 y INN t VSS sg13_lv_nmos w=6u l=0.13u ng=4 m=1
+M3 x x VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=4 m=1
+M4 y x VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=4 m=1
+* tail stack, drawn in two halves of the upper device
+MT1 t vbf m VSS sg13_lv_nmos w=12u l=0.13u ng=8 m=1
+MT2 t vbf m VSS sg13_lv_nmos w=12u l=0.13u ng=8 m=1
+MS m vbf VSS VSS sg13_lv_nmos w=8.1u l=0.5u ng=6 m=1
+* local bias filter: four rppd units into a MOS capacitor
+XRF1 VBN f1 VDD rppd w=0.5u l=2.6u
+XRF2 f1 f2 VDD rppd w=0.5u l=2.6u
+XRF3 f2 f3 VDD rppd w=0.5u l=2.6u
+XRF4 f3 vbf VDD rppd w=0.5u l=2.6u
+MCF VSS vbf VSS VSS sg13_lv_nmos w=6u l=1u ng=4 m=1
+* inverters: the first with its threshold in the middle of y's swing
+MN1 yb y VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+MP1 yb y VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1
+MN2 Z yb VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2 Z yb VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS

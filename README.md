@@ -9,18 +9,21 @@ which is why the row is 5.88 um tall instead of the kit's 3.78 um.
 
 ## Cells
 
-| Cell | Function | Sites | Area | Checks of signoff that pass | Datasheet |
-|---|---|---|---|---|---|
-| eph_inv_x1 | inverter, A to Y | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | `doc/datasheets/eph_inv_x1.md` |
-| eph_tap | ptap1 and ntap1 tie, no logic | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | `doc/datasheets/eph_tap.md` |
-| eph_cmlbias | replica bias, VBN on Metal3 | 126 | 355.6 um2 | drc, abutment, lvs, pex, lef, original, liberty, rebuilt, and its four bias rows | `doc/datasheets/eph_cmlbias.md` |
-| eph_c2m_x1 | CMOS A to CML OUTP/OUTN, OUTP following A | 73 | 206.0 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, c2m_swing | `doc/datasheets/eph_c2m_x1.md` |
+| Cell | Function | Sites | Area | Checks of signoff that pass | Signed off | Datasheet |
+|---|---|---|---|---|---|---|
+| eph_inv_x1 | inverter, A to Y | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | no | `doc/datasheets/eph_inv_x1.md` |
+| eph_tap | ptap1 and ntap1 tie, no logic | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | no | `doc/datasheets/eph_tap.md` |
+| eph_cmlbias | replica bias, VBN on Metal3 | 126 | 355.6 um2 | drc, abutment, lvs, pex, lef, original, liberty, rebuilt, and its four bias rows | no | `doc/datasheets/eph_cmlbias.md` |
+| eph_c2m_x1 | CMOS A to CML OUTP/OUTN, OUTP following A | 70 | 197.6 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, c2m_swing, c2m_swing_band, pair_spacing | no | `doc/datasheets/eph_c2m_x1.md` |
+| eph_m2c_x1 | CML INP/INN to CMOS Z, Z following INP | 71 | 200.4 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, m2c_duty, m2c_duty_mismatch, pair_spacing | no | `doc/datasheets/eph_m2c_x1.md` |
 
 The areas are those that `signoff run signoff/eph.toml` reported on the cells
-that `make cells` built. No cell is signed off yet, because the routed block and
-the specification rows are still open. The remaining cells of the plan and every
-check that does not pass yet are listed, with their reasons, in
-`signoff/pending`. `doc/kit_comparison.rst` sets eph_inv_x1 beside the kit's
+that `make cells` built. The central cells eph_cmlbias, eph_c2m_x1 and
+eph_m2c_x1 are complete. No cell is signed off yet, because a run is signed off
+only as a whole, and the routed block and the specification rows of the latch,
+the flip-flop and the critical-charge study are still open. The remaining cells
+of the plan and every check that does not pass yet are listed, with their
+reasons, in `signoff/pending`. `doc/kit_comparison.rst` sets eph_inv_x1 beside the kit's
 sg13g2_inv_1.
 
 ## Views
@@ -50,6 +53,7 @@ judge, and each has short tests of its own under `tests/`.
 | Cross-read (`tests/test_gds.py`) | every GDS through klayout.db and gdstk, which must agree on polygons per layer | none of its own, since both readers accept the pad fault |
 | Hardening rules 1 and 3 (`checks/hardening.py`) | every GDS and the CDL's finger counts | `tests/faults/ring_gap.patch`, an open ptap1 ring |
 | Hardening rule 4 (`checks/hardening.py`) | the GDS of every cell that takes VBN, traced from its Metal3 track | `tests/faults/bias_on_vdd.patch`, the VBN track drawn over the VDD rail |
+| Hardening rule 2 (`checks/pairs.py`) | the extracted netlist of every cell with a `*.PAIR` line in its CDL, finger by finger | none of its own yet |
 
 The bias rows of the specification are judged by our bench `benches/bias.py`,
 which signoff runs on the extracted eph_cmlbias loaded by one and by eight
@@ -58,8 +62,15 @@ knee calculations in `benches/analysis.py` have tests of their own, and
 `tests/test_bias_bench.py` compares the tail current at tt with the hand
 calculation VDD/(4 R_L). The c2m_swing row is judged by `benches/c2m.sp`, and
 `tests/faults/tail_cut.patch`, which cuts the tail of eph_c2m_x1 in its
-description and its CDL alike, must fail that row. `tests/test_char_crosscheck.py`
-compares one delay point of each kind of cell with a second simulation.
+description and its CDL alike, must fail that row. The two duty-cycle rows of
+eph_m2c_x1 are judged by `benches/m2c.sp`, and `tests/test_m2c_duty.py`
+compares its duty cycle at tt with a second measure, the share of time that Z
+spends above VDD/2. `tests/faults/m2c_swap.patch` swaps INP and INN at the
+pair of eph_m2c_x1 in its description and its CDL alike, which LVS accepts, and
+signoff's logic check must fail it. The pair_spacing row is judged by
+`checks/pairs.py`, which signoff runs as the layout bench.
+`tests/test_char_crosscheck.py` compares one delay point of each kind of cell
+with a second simulation.
 
 The planted faults are `[[fault]]` entries of `signoff/eph.toml`, so every
 sign-off run applies each to a copy of the project and shows the check failing.

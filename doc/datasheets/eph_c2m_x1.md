@@ -10,7 +10,7 @@ Timing, capacitance and leakage come from the committed Liberty of each corner, 
 
 | Width | Height | Sites | Area |
 |---|---|---|---|
-| 35.04 um | 5.88 um | 73 | 206 um2 |
+| 33.6 um | 5.88 um | 70 | 197.6 um2 |
 
 ## Pins
 
@@ -52,29 +52,29 @@ Delays and output transitions at 0.05 ns input slew, in ps.
 
 | Corner | Arc | Table | 4 fF | 12 fF | 30 fF |
 |---|---|---|---|---|---|
-| tt | A to OUTP | cell_rise | 56.7 | 69.1 | 90.3 |
-| tt | A to OUTP | cell_fall | 122.7 | 130.0 | 144.4 |
-| tt | A to OUTP | rise_transition | 52.6 | 60.8 | 83.7 |
-| tt | A to OUTP | fall_transition | 23.6 | 29.3 | 48.8 |
-| tt | A to OUTN | cell_rise | 107.8 | 117.9 | 142.0 |
-| tt | A to OUTN | cell_fall | 130.6 | 135.3 | 143.7 |
-| tt | A to OUTN | rise_transition | 63.5 | 70.5 | 93.5 |
-| tt | A to OUTN | fall_transition | 13.0 | 16.6 | 28.5 |
-| ss | A to OUTP | cell_rise | 68.3 | 80.7 | 106.6 |
-| ss | A to OUTP | cell_fall | 172.7 | 181.2 | 198.5 |
-| ss | A to OUTP | rise_transition | 62.0 | 73.8 | 102.9 |
-| ss | A to OUTP | fall_transition | 36.7 | 42.8 | 62.5 |
-| ss | A to OUTN | cell_rise | 154.7 | 164.2 | 186.7 |
-| ss | A to OUTN | cell_fall | 196.4 | 202.8 | 214.0 |
-| ss | A to OUTN | rise_transition | 67.0 | 86.1 | 114.2 |
-| ss | A to OUTN | fall_transition | 22.0 | 25.9 | 38.1 |
+| tt | A to OUTP | cell_rise | 58.5 | 70.1 | 90.2 |
+| tt | A to OUTP | cell_fall | 127.4 | 134.7 | 149.3 |
+| tt | A to OUTP | rise_transition | 50.4 | 59.0 | 87.0 |
+| tt | A to OUTP | fall_transition | 25.9 | 32.5 | 53.8 |
+| tt | A to OUTN | cell_rise | 116.6 | 127.7 | 151.3 |
+| tt | A to OUTN | cell_fall | 136.4 | 141.3 | 150.2 |
+| tt | A to OUTN | rise_transition | 70.1 | 77.2 | 100.7 |
+| tt | A to OUTN | fall_transition | 14.5 | 18.6 | 31.9 |
+| ss | A to OUTP | cell_rise | 70.1 | 82.3 | 107.5 |
+| ss | A to OUTP | cell_fall | 179.5 | 188.0 | 205.4 |
+| ss | A to OUTP | rise_transition | 60.9 | 72.8 | 101.7 |
+| ss | A to OUTP | fall_transition | 39.9 | 46.8 | 68.3 |
+| ss | A to OUTN | cell_rise | 164.3 | 174.2 | 197.7 |
+| ss | A to OUTN | cell_fall | 205.6 | 212.1 | 223.8 |
+| ss | A to OUTN | rise_transition | 83.7 | 97.1 | 122.7 |
+| ss | A to OUTN | fall_transition | 24.3 | 28.5 | 41.9 |
 
 ## Leakage
 
 | Corner | Mean | States |
 |---|---|---|
 | tt (tt, 1.2 V, 25 C) | 2.52e+08 pW | !A: 2.52e+08 pW, A: 2.52e+08 pW |
-| ss (ss, 1.08 V, 125 C) | 1.78e+08 pW | !A: 1.78e+08 pW, A: 1.78e+08 pW |
+| ss (ss, 1.08 V, 125 C) | 1.77e+08 pW | !A: 1.77e+08 pW, A: 1.77e+08 pW |
 
 ## Specification
 
