@@ -21,7 +21,7 @@ def figures(path, cell):
 
 
 def main():
-    corner = next(corner for corner in setup.corners() if corner.name == "tt")
+    corner = setup.corner("tt")
     ours = figures(setup.ROOT / "build" / "lib" / f"{corner.library}.lib", OURS)
     kit = figures(setup.ROOT / "build" / "compare" / f"{corner.library.replace('eph', 'kit', 1)}.lib", KIT)
     rows = [(name, f"{ours[name]:.4g}", f"{kit[name]:.4g}", f"{ours[name] / kit[name]:.2f}") for name in ours]

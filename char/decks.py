@@ -42,8 +42,8 @@ def _header(cell, corner, netlist, title, description, held=None):
 
     Where held gives the DC levels that the fixture sets, sources hold them instead, which is as exact for a
     bias that the cell filters and runs several times faster."""
-    lines = [f"* {cell} {title}, corner {corner.name}: written by char/decks.py", *setup.model_lines(corner),
-             ".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".include {netlist}"]
+    lines = [f"* {cell} {title}, corner {corner.name}: written by char/decks.py", *setup.conditions(corner),
+             ".option seed=1", f".include {netlist}"]
     if held:
         return lines + [f"V{node} {node} 0 {volts:.6g}" for node, volts in held.items()]
     lines += [f".include {Path(netlist).parent / (other + '.spice')}" for other in description.get("fixture_cells", [])]
@@ -62,9 +62,9 @@ def _instance(cell, ports):
 
 
 def levels(description, pin, vdd):
-    """(low, high) that an input is driven between: the rails, or for a CML input VDD less its swing and VDD."""
-    swing = description.get("cml_inputs", {}).get(pin)
-    return (vdd - swing, vdd) if swing else (0.0, vdd)
+    """(low, high) that an input is driven between: the rails, or the levels that the configuration gives it."""
+    given = description.get("input_levels", {}).get(pin)
+    return tuple(setup.level(expression, vdd) for expression in given) if given else (0.0, vdd)
 
 
 def legal(description, state):
@@ -105,6 +105,7 @@ def arc_deck(cell, description, arc, output_edge, corner, netlist, ports, held=N
 
     # A CML output's thresholds are shares of its own swing, from where it starts to where it ends
     cml = out in description.get("cml_outputs", [])
+    base, span = ("vbegin", "(vend - vbegin)") if cml else ("0", f"{vdd:g}")
     cross_in, cross_out = ("rise" if rising_in else "fall"), ("rise" if output_edge else "fall")
     points = []
     for (i, slew), (j, load) in itertools.product(enumerate(setup.SLEWS_NS), enumerate(setup.LOADS_PF)):
@@ -116,12 +117,8 @@ def arc_deck(cell, description, arc, output_edge, corner, netlist, ports, held=N
                   f"meas tran vbegin find v({out}) at=0",
                   f"meas tran vend find v({out}) at={stop - 0.001:g}n",
                   f"meas tran vlate find v({out}) at={0.9 * stop:g}n"]
-        if cml:
-            lines += [f"let {name} = vbegin + {share_of:g} * (vend - vbegin)" for name, share_of in
-                      (("mid", setup.OUTPUT_THRESHOLD), ("low", setup.SLEW_LOWER), ("high", setup.SLEW_UPPER))]
-        else:
-            lines += [f"let {name} = {vdd * share_of:g}" for name, share_of in
-                      (("mid", setup.OUTPUT_THRESHOLD), ("low", setup.SLEW_LOWER), ("high", setup.SLEW_UPPER))]
+        lines += [f"let {name} = {base} + {share_of:g} * {span}" for name, share_of in
+                  (("mid", setup.OUTPUT_THRESHOLD), ("low", setup.SLEW_LOWER), ("high", setup.SLEW_UPPER))]
         lines += [f"meas tran tin when v({pin})={low + (high - low) * setup.INPUT_THRESHOLD:g} {cross_in}=1",
                   f"meas tran tout when v({out})=$&mid {cross_out}=1",
                   f"meas tran tlow when v({out})=$&low {cross_out}=1",

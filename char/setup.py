@@ -3,6 +3,7 @@ benches take them from the sign-off configuration."""
 
 import dataclasses
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -59,8 +60,49 @@ def corners(path=CONFIG):
             for name, entry in found.items()]
 
 
-def cells(path=CELLS):
-    return tomllib.loads(Path(path).read_text())
+def corner(name, path=CONFIG):
+    found = [entry for entry in corners(path) if entry.name == name]
+    if not found:
+        raise ValueError(f"{path} names no corner {name}")
+    return found[0]
+
+
+def cells(path=CELLS, config=CONFIG):
+    """char/'s cell descriptions, with the fixture, input levels and legal states of the sign-off configuration."""
+    described = tomllib.loads(Path(path).read_text())
+    for entry in tomllib.loads(Path(config).read_text()).get("cell", []):
+        description = described.get(entry["name"])
+        if description is None:
+            continue
+        if "fixture" in entry:
+            lines = entry["fixture"].splitlines()
+            description["fixture"] = lines
+            description["fixture_cells"] = [line.split()[-1] for line in lines if line[:1] in "Xx"]
+        inputs = description.get("inputs", [])
+        description["input_levels"] = {pin: tuple(pair) for pin, pair in entry.get("levels", {}).items() if pin in inputs}
+        if "legal" in entry:
+            description["complements"] = complements(entry["legal"])
+    return described
+
+
+def level(expression, vdd):
+    """Volts of a level as the sign-off configuration writes it: a number, vdd, or vdd plus or minus a number."""
+    found = re.fullmatch(r"\s*(?:(vdd)\s*(?:([-+])\s*(\d+(?:\.\d*)?))?|(\d+(?:\.\d*)?))\s*", str(expression))
+    if not found:
+        raise ValueError(f"cannot read the level {expression!r}")
+    if found[4] is not None:
+        return float(found[4])
+    offset = float(found[3] or 0)
+    return vdd - offset if found[2] == "-" else vdd + offset
+
+
+def complements(legal):
+    """[(a, b)] of a legal expression that is a conjunction of exclusive pairs, such as 'INP ^ INN'."""
+    terms = [term.strip().strip("()").strip() for term in legal.split("&")]
+    pairs = [re.fullmatch(r"(\w+)\s*\^\s*(\w+)", term) for term in terms]
+    if not all(pairs):
+        raise ValueError(f"cannot read the legal states {legal!r}: char/ takes only pairs such as 'A ^ B' joined by &")
+    return [(pair[1], pair[2]) for pair in pairs]
 
 
 def model_lines(corner):
@@ -69,6 +111,11 @@ def model_lines(corner):
     return [f".lib {folder}/cornerMOSlv.lib mos_{corner.process}",
             f".lib {folder}/cornerRES.lib res_{corner.res}",
             f".lib {folder}/cornerCAP.lib cap_{corner.cap}"]
+
+
+def conditions(corner):
+    """Models, temperature and the vdd parameter of one corner."""
+    return [*model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
 
 
 def spiceinit():

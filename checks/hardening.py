@@ -28,7 +28,7 @@ class CheckError(Exception):
     pass
 
 
-def _read(path):
+def read_layout(path):
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -41,7 +41,7 @@ def _read(path):
 
 
 def _regions(path):
-    layout, top = _read(path)
+    layout, top = read_layout(path)
     found = {}
     for layer in LAYERS:
         index = layout.find_layer(*layer)
@@ -51,7 +51,7 @@ def _regions(path):
 
 def _labels(path, layer, text):
     """Points of the labels with this text on this layer."""
-    layout, top = _read(path)
+    layout, top = read_layout(path)
     index = layout.find_layer(*layer)
     found = []
     if index is not None:

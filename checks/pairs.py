@@ -18,7 +18,7 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from checks import cdl, library
+from checks import cdl, hardening, library
 
 RAILS = {"VDD", "VSS"}
 
@@ -158,22 +158,19 @@ def gds_fingers(path):
     """Fingers of a GDS, traced into nets by KLayout. The rails are the nets that VDD and VSS label."""
     import klayout.db as db
 
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except Exception as error:
-        raise PairError(f"{path}: KLayout cannot read it: {error}") from None
-    top = layout.top_cell()
-    if top is None:
-        raise PairError(f"{path}: no single top cell")
+        layout, top = hardening.read_layout(path)
+    except hardening.CheckError as error:
+        raise PairError(str(error)) from None
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layer = lambda number, datatype, name: l2n.make_layer(layout.layer(number, datatype), name)
-    activ, poly, cont, metal1 = layer(1, 0, "activ"), layer(5, 0, "poly"), layer(6, 0, "cont"), layer(8, 0, "metal1")
-    via1, metal2, via2, metal3 = layer(19, 0, "via1"), layer(10, 0, "metal2"), layer(29, 0, "via2"), layer(30, 0, "metal3")
-    labels = l2n.make_text_layer(layout.layer(8, 25), "labels")
+    layer = lambda number, name: l2n.make_layer(layout.layer(*number), name)
+    activ, poly, cont = layer(hardening.ACTIV, "activ"), layer(hardening.GATPOLY, "poly"), layer(hardening.CONT, "cont")
+    metal1, via1, metal2 = layer(hardening.METAL1, "metal1"), layer(hardening.VIA1, "via1"), layer(hardening.METAL2, "metal2")
+    via2, metal3 = layer(hardening.VIA2, "via2"), layer(hardening.METAL3, "metal3")
+    labels = l2n.make_text_layer(layout.layer(*hardening.METAL1_TEXT), "labels")
     # Resistor bodies cut the poly, and gates cut the diffusion
     diffusion = activ - poly
-    wiring = poly - layer(128, 0, "polyres")
+    wiring = poly - layer(hardening.POLYRES, "polyres")
     l2n.register(diffusion, "diffusion")
     l2n.register(wiring, "wiring")
     for one in (diffusion, wiring, cont, metal1, via1, metal2, via2, metal3):
@@ -191,11 +188,11 @@ def gds_fingers(path):
 
     # Geometry from flat copies of the layers, nets from the trace
     dbu = layout.dbu
-    flat = lambda number, datatype: db.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
-    pieces = flat(1, 0) - flat(5, 0)
-    wells = flat(31, 0)
+    flat = lambda number: db.Region(top.begin_shapes_rec(layout.layer(*number))).merged()
+    pieces = flat(hardening.ACTIV) - flat(hardening.GATPOLY)
+    wells = flat(hardening.NWELL)
     fingers = []
-    for gate in (flat(1, 0) & flat(5, 0)).each():
+    for gate in (flat(hardening.ACTIV) & flat(hardening.GATPOLY)).each():
         touching = [piece for piece in pieces.interacting(db.Region(gate)).each()]
         if len(touching) != 2:
             raise PairError(f"{path}: the gate at {gate.bbox()} touches {len(touching)} diffusion pieces, not two")

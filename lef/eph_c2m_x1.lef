@@ -170,11 +170,6 @@ MACRO eph_c2m_x1
       RECT 23.44 0.665 23.66 1.945 ;
       RECT 25.2 0.665 25.42 1.945 ;
       RECT 27.83 2.14 28.13 2.44 ;
-      RECT 4.225 0.695 4.515 0.985 ;
-      RECT 5.245 0.695 5.535 0.985 ;
-      RECT 6.265 0.695 6.555 0.985 ;
-      RECT 7.285 0.695 7.575 0.985 ;
-      RECT 8.305 0.695 8.595 0.985 ;
       RECT 10.915 0.695 11.205 0.985 ;
       RECT 11.935 0.695 12.225 0.985 ;
       RECT 12.955 0.695 13.245 0.985 ;
@@ -200,6 +195,11 @@ MACRO eph_c2m_x1
       RECT 15.84 2.145 16.13 2.435 ;
       RECT 21.205 2.145 21.495 2.435 ;
       RECT 27.835 2.145 28.125 2.435 ;
+      RECT 4.225 0.695 4.515 0.985 ;
+      RECT 5.245 0.695 5.535 0.985 ;
+      RECT 6.265 0.695 6.555 0.985 ;
+      RECT 7.285 0.695 7.575 0.985 ;
+      RECT 8.305 0.695 8.595 0.985 ;
       RECT 4.735 2.145 5.025 2.435 ;
       RECT 6.775 2.145 7.065 2.435 ;
       RECT 2.975 2.145 3.265 2.435 ;
@@ -230,12 +230,6 @@ MACRO eph_c2m_x1
       RECT 22.35 3.18 22.65 3.48 ;
       RECT 28.35 3.18 28.65 3.48 ;
     LAYER Metal2 ;
-      RECT 4.225 0.74 4.515 0.94 ;
-      RECT 5.245 0.74 5.535 0.94 ;
-      RECT 6.265 0.74 6.555 0.94 ;
-      RECT 7.285 0.74 7.575 0.94 ;
-      RECT 8.305 0.74 8.595 0.94 ;
-      RECT 4.26 0.74 8.56 0.94 ;
       RECT 10.915 0.69 11.205 0.99 ;
       RECT 11.935 0.69 12.225 0.99 ;
       RECT 12.955 0.69 13.245 0.99 ;
@@ -246,7 +240,7 @@ MACRO eph_c2m_x1
       RECT 18.135 0.69 18.425 0.99 ;
       RECT 19.155 0.69 19.445 0.99 ;
       RECT 16.13 0.69 19.41 0.99 ;
-      RECT 4.37 0.74 19.3 0.94 ;
+      RECT 11.06 0.74 19.3 0.94 ;
       RECT 10.405 1.41 10.695 1.71 ;
       RECT 11.425 1.41 11.715 1.71 ;
       RECT 12.445 1.41 12.735 1.71 ;
@@ -268,6 +262,14 @@ MACRO eph_c2m_x1
       RECT 15.84 2.145 16.13 2.435 ;
       RECT 21.205 2.145 21.495 2.435 ;
       RECT 27.835 2.145 28.125 2.435 ;
+      RECT 10.655 2.14 28.13 2.44 ;
+      RECT 4.225 0.74 4.515 0.94 ;
+      RECT 5.245 0.74 5.535 0.94 ;
+      RECT 6.265 0.74 6.555 0.94 ;
+      RECT 7.285 0.74 7.575 0.94 ;
+      RECT 8.305 0.74 8.595 0.94 ;
+      RECT 4.26 0.74 8.56 0.94 ;
+      RECT 4.37 0.74 11.06 0.94 ;
       RECT 4.735 2.145 5.025 2.435 ;
       RECT 6.775 2.145 7.065 2.435 ;
       RECT 2.975 2.145 3.265 2.435 ;
@@ -277,7 +279,6 @@ MACRO eph_c2m_x1
       RECT 1.055 2.795 1.345 3.085 ;
       RECT 2.495 2.795 2.785 3.085 ;
       RECT 1.05 2.79 8.09 3.09 ;
-      RECT 10.655 2.14 28.13 2.44 ;
       RECT 27.415 4.935 27.705 5.225 ;
       RECT 27.41 2.14 27.71 5.23 ;
   END

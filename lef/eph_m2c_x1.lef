@@ -180,11 +180,6 @@ MACRO eph_m2c_x1
       RECT 23.79 0.665 24.01 1.945 ;
       RECT 25.55 0.665 25.77 1.945 ;
       RECT 28.18 2.14 28.48 2.44 ;
-      RECT 4.305 0.695 4.595 0.985 ;
-      RECT 5.325 0.695 5.615 0.985 ;
-      RECT 6.345 0.695 6.635 0.985 ;
-      RECT 7.365 0.695 7.655 0.985 ;
-      RECT 8.385 0.695 8.675 0.985 ;
       RECT 11.265 0.695 11.555 0.985 ;
       RECT 12.285 0.695 12.575 0.985 ;
       RECT 13.305 0.695 13.595 0.985 ;
@@ -193,12 +188,6 @@ MACRO eph_m2c_x1
       RECT 17.465 0.695 17.755 0.985 ;
       RECT 18.485 0.695 18.775 0.985 ;
       RECT 19.505 0.695 19.795 0.985 ;
-      RECT 4.815 1.115 5.105 1.405 ;
-      RECT 6.855 1.115 7.145 1.405 ;
-      RECT 5.835 1.535 6.125 1.825 ;
-      RECT 7.875 1.535 8.165 1.825 ;
-      RECT 0.575 1.535 0.865 1.825 ;
-      RECT 0.57 1.14 0.87 1.68 ;
       RECT 10.755 1.415 11.045 1.705 ;
       RECT 11.775 1.415 12.065 1.705 ;
       RECT 12.795 1.415 13.085 1.705 ;
@@ -216,6 +205,17 @@ MACRO eph_m2c_x1
       RECT 16.19 2.145 16.48 2.435 ;
       RECT 21.555 2.145 21.845 2.435 ;
       RECT 28.185 2.145 28.475 2.435 ;
+      RECT 4.305 0.695 4.595 0.985 ;
+      RECT 5.325 0.695 5.615 0.985 ;
+      RECT 6.345 0.695 6.635 0.985 ;
+      RECT 7.365 0.695 7.655 0.985 ;
+      RECT 8.385 0.695 8.675 0.985 ;
+      RECT 4.815 1.115 5.105 1.405 ;
+      RECT 6.855 1.115 7.145 1.405 ;
+      RECT 5.835 1.535 6.125 1.825 ;
+      RECT 7.875 1.535 8.165 1.825 ;
+      RECT 0.575 1.535 0.865 1.825 ;
+      RECT 0.57 1.14 0.87 1.68 ;
       RECT 6.085 3.53 6.385 3.83 ;
       RECT 4.85 4.025 5.07 5.305 ;
       RECT 5.87 4.025 6.09 5.305 ;
@@ -252,12 +252,6 @@ MACRO eph_m2c_x1
       RECT 1.055 2.795 1.345 3.085 ;
       RECT 2.495 2.795 2.785 3.085 ;
       RECT 1.05 2.79 2.79 3.09 ;
-      RECT 4.305 0.74 4.595 0.94 ;
-      RECT 5.325 0.74 5.615 0.94 ;
-      RECT 6.345 0.74 6.635 0.94 ;
-      RECT 7.365 0.74 7.655 0.94 ;
-      RECT 8.385 0.74 8.675 0.94 ;
-      RECT 4.34 0.74 8.64 0.94 ;
       RECT 11.265 0.69 11.555 0.99 ;
       RECT 12.285 0.69 12.575 0.99 ;
       RECT 13.305 0.69 13.595 0.99 ;
@@ -268,14 +262,7 @@ MACRO eph_m2c_x1
       RECT 18.485 0.69 18.775 0.99 ;
       RECT 19.505 0.69 19.795 0.99 ;
       RECT 16.48 0.69 19.76 0.99 ;
-      RECT 4.45 0.74 19.65 0.94 ;
-      RECT 4.815 1.16 5.105 1.36 ;
-      RECT 6.855 1.16 7.145 1.36 ;
-      RECT 4.85 1.16 10.5 1.36 ;
-      RECT 5.835 1.58 6.125 1.78 ;
-      RECT 7.875 1.58 8.165 1.78 ;
-      RECT 0.59 1.58 8.13 1.78 ;
-      RECT 0.575 1.58 0.865 1.78 ;
+      RECT 11.41 0.74 19.65 0.94 ;
       RECT 10.755 1.41 11.045 1.71 ;
       RECT 11.775 1.41 12.065 1.71 ;
       RECT 12.795 1.41 13.085 1.71 ;
@@ -298,6 +285,20 @@ MACRO eph_m2c_x1
       RECT 21.555 2.145 21.845 2.435 ;
       RECT 28.185 2.145 28.475 2.435 ;
       RECT 11.005 2.14 28.48 2.44 ;
+      RECT 4.305 0.74 4.595 0.94 ;
+      RECT 5.325 0.74 5.615 0.94 ;
+      RECT 6.345 0.74 6.635 0.94 ;
+      RECT 7.365 0.74 7.655 0.94 ;
+      RECT 8.385 0.74 8.675 0.94 ;
+      RECT 4.34 0.74 8.64 0.94 ;
+      RECT 4.45 0.74 11.41 0.94 ;
+      RECT 4.815 1.16 5.105 1.36 ;
+      RECT 6.855 1.16 7.145 1.36 ;
+      RECT 4.85 1.16 10.5 1.36 ;
+      RECT 5.835 1.58 6.125 1.78 ;
+      RECT 7.875 1.58 8.165 1.78 ;
+      RECT 0.59 1.58 8.13 1.78 ;
+      RECT 0.575 1.58 0.865 1.78 ;
       RECT 4.815 4.47 5.105 4.77 ;
       RECT 5.835 4.47 6.125 4.77 ;
       RECT 3.635 4.47 6.09 4.77 ;

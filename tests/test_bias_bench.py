@@ -44,9 +44,9 @@ def test_tail_current_at_tt_against_the_hand_calculation(tmp_path):
         assert (extracted / f"{cell}.spice").is_file(), f"no extracted netlist of {cell}; make char writes it"
     netlist = tmp_path / "cells.spice"
     netlist.write_text((extracted / "eph_cmlbias.spice").read_text() + (extracted / "eph_c2m_x1.spice").read_text())
-    corner = next(corner for corner in setup.corners() if corner.name == "tt")
+    corner = setup.corner("tt")
     header = tmp_path / "header.spice"
-    header.write_text("\n".join([*setup.model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]) + "\n")
+    header.write_text("\n".join(setup.conditions(corner)) + "\n")
     (tmp_path / ".spiceinit").write_text(setup.spiceinit())
     opened = tmp_path / "opened.spice"
     opened.write_text(bias.opened_loop(netlist))

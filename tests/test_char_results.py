@@ -131,3 +131,34 @@ def test_specify_block_replaces_its_own_and_refuses_others():
         specify.updated(model.replace("endmodule", "specify\nendspecify\nendmodule"), block)
     with pytest.raises(ValueError, match="no endmodule"):
         specify.updated("module m;\n", block)
+
+
+def test_an_unknown_corner_fails():
+    assert setup.corner("tt").name == "tt"
+    with pytest.raises(ValueError, match="no corner nocorner"):
+        setup.corner("nocorner")
+
+
+def test_levels_as_the_configuration_writes_them():
+    assert setup.level("vdd", 1.2) == 1.2
+    assert setup.level("vdd - 0.2", 1.2) == pytest.approx(1.0)
+    assert setup.level("vdd+0.1", 1.2) == pytest.approx(1.3)
+    assert setup.level("0.4", 1.2) == 0.4
+    for garbled in ("vd - 0.2", "vdd * 0.8", "", "vdd - "):
+        with pytest.raises(ValueError, match="cannot read the level"):
+            setup.level(garbled, 1.2)
+
+
+def test_legal_states_as_pairs():
+    assert setup.complements("INP ^ INN") == [("INP", "INN")]
+    assert setup.complements("(A ^ B) & (C ^ D)") == [("A", "B"), ("C", "D")]
+    for garbled in ("INP | INN", "INP", "INP ^ INN ^ X"):
+        with pytest.raises(ValueError, match="cannot read the legal states"):
+            setup.complements(garbled)
+
+
+def test_cells_take_levels_legal_states_and_fixture_from_the_configuration():
+    described = setup.cells()["eph_m2c_x1"]
+    assert described["complements"] == [("INP", "INN")]
+    assert described["input_levels"]["INP"] == ("vdd - 0.2", "vdd")
+    assert described["fixture_cells"] == ["eph_cmlbias"]

@@ -16,12 +16,12 @@ TOLERANCE_POINTS = 1.0
 
 
 def run(tmp_path, deck, pattern):
-    corner = next(corner for corner in setup.corners() if corner.name == "tt")
+    corner = setup.corner("tt")
     cells = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("eph_m2c_x1", "eph_cmlbias")]
     for path in cells:
         assert path.is_file(), f"no extracted netlist at {path}; make char writes it"
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
-    header = [*setup.model_lines(corner), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", *(f".include {path}" for path in cells)]
+    header = [*setup.conditions(corner), *(f".include {path}" for path in cells)]
     (tmp_path / ".spiceinit").write_text(setup.spiceinit())
     (tmp_path / deck).write_text(f"* {deck} at tt\n" + "\n".join(header) + "\n" + body)
     done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)

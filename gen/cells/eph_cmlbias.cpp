@@ -7,6 +7,7 @@
 // into a diode and is always on, and a MOS capacitor on VBN sets the loop's
 // dominant pole.
 #include "cells.hpp"
+#include "parts.hpp"
 
 namespace eph::cells {
 
@@ -17,15 +18,9 @@ using sg13g2::Metal1;
 using sg13g2::Metal2;
 using sg13g2::Metal3;
 
-// NMOS tops are aligned so that every gate contact sits at one height
-constexpr Nm nmos_top = 1980;
-constexpr Nm gate_y = 2290;                  // centre of the NMOS gate contacts
-constexpr Nm low_strap = 840;
-constexpr Nm high_strap = 1560;
 // The amplifier pair's drains on slim straps, and where ref lands above the rep line
 constexpr Nm o1_strap = 1260;
 constexpr Nm vbn_strap = 1680;
-constexpr Nm slim = 200;
 constexpr Nm ref_landing = 2940;
 constexpr Nm o1_run = 2100;                  // Metal3, below the VBN track
 constexpr Nm pmos_bottom = 3990;
@@ -36,14 +31,10 @@ constexpr Nm pmos_strap = 4620;
 // that a Via2 pad on one track clears a wire on the next
 constexpr Nm lower_row = 3730;
 constexpr Nm upper_row = 4830;
-constexpr Nm unit_length = 2600;
-constexpr Nm unit_pitch = 3640;
 constexpr Nm first_unit = 1510;
 constexpr Nm track_a = 3400;
 constexpr Nm track_b = 3880;
 constexpr Nm track_c = 4360;
-
-constexpr Nm half_wire = 150;  // Metal2 risers and straps are 0.3 um wide
 
 Nm centre(const Rect& r) { return r.centre_x(); }
 
@@ -55,25 +46,17 @@ BuiltCell eph_cmlbias() {
     cell.port("VDD", Direction::inout, Use::power);
     cell.port("VSS", Direction::inout, Use::ground);
 
-    auto riser = [&](Nm x, Nm y0, Nm y1, const std::string& net) {
-        cell.metal(Metal2, {x - half_wire, std::min(y0, y1) - half_wire, x + half_wire, std::max(y0, y1) + half_wire}, net);
-    };
     auto run3 = [&](Nm x0, Nm x1, Nm y, const std::string& net) {
         cell.via2(x0, y, net);
         cell.via2(x1, y, net);
         cell.metal(Metal3, {std::min(x0, x1) - 145, y - 100, std::max(x0, x1) + 145, y + 100}, net);
-    };
-    auto to_rail = [&](const Rect& column, Nm rail_y, const std::string& net) {
-        cell.metal(Metal1, {column.x0, std::min(column.y0, rail_y), column.x1, std::max(column.y1, rail_y)}, net);
     };
 
     // NMOS row, left to right: amplifier, replica stack, capacitor
     auto nmos = [&](const char* name, const char* drain, const char* gate, const char* source, Nm total, int fingers, Nm length,
                     Nm x, int contact_gate) {
         const Nm finger = total / fingers;
-        const Nm pitch = 160 + 2 * 110 + length;
-        const Nm contact = x + 70 + 160 + 110 + contact_gate * pitch + length / 2;
-        return cell.mos({name, Channel::n, drain, gate, source, total / fingers, length, fingers, x, nmos_top - finger, contact});
+        return cell.mos({name, Channel::n, drain, gate, source, finger, length, fingers, x, nmos_top - finger, gate_centre(x, length, contact_gate)});
     };
     const PlacedMos m6 = nmos("M6", "nb", "nb", "VSS", 1400, 1, 1000, 540, 0);
     const PlacedMos m5 = nmos("M5", "ta", "nb", "VSS", 1400, 1, 1000, 3020, 0);
@@ -89,9 +72,9 @@ BuiltCell eph_cmlbias() {
 
     // Sources on VSS go straight down to the rail
     for (const PlacedMos* m : {&m6, &m5, &mb, &mcap, &mcap2})
-        for (const Rect& column : m->source_metal) to_rail(column, 0, "VSS");
+        for (const Rect& column : m->source_metal) to_rail(cell, column, 0, "VSS");
     for (const PlacedMos* m : {&mcap, &mcap2})
-        for (const Rect& column : m->drain_metal) to_rail(column, 0, "VSS");
+        for (const Rect& column : m->drain_metal) to_rail(cell, column, 0, "VSS");
 
     // Straps: low and high Metal2 across the chained devices
     // The pair's three nets take slim straps; o1 leaves on Metal3 right of the pair, then rep rises
@@ -127,17 +110,17 @@ BuiltCell eph_cmlbias() {
     cell.via1(centre(ref_pad), ref_landing, "ref");
     // nb: M6 is a diode, and M5 mirrors it
     cell.via1(centre(m6.drain_metal.front()), high_strap, "nb");
-    riser(centre(m6.drain_metal.front()), high_strap, gate_y, "nb");
+    riser(cell, centre(m6.drain_metal.front()), high_strap, gate_y, "nb");
     // VBN: amplifier output, stack and capacitor gates, up to the track
     const Rect track = cell.bias_track();
-    riser(vbn_riser, vbn_strap, track.centre_y(), "VBN");
+    riser(cell, vbn_riser, vbn_strap, track.centre_y(), "VBN");
     cell.via2(vbn_riser, track.centre_y(), "VBN");
     for (const PlacedMos* m : {&mt, &mb, &mcap, &mcap2}) {
-        riser(centre(m->gate_metal), gate_y, track.centre_y(), "VBN");
+        riser(cell, centre(m->gate_metal), gate_y, track.centre_y(), "VBN");
         cell.via2(centre(m->gate_metal), track.centre_y(), "VBN");
     }
     // rep: replica drain, amplifier input and R_L
-    riser(rep_riser, low_strap, track_a, "rep");
+    riser(cell, rep_riser, low_strap, track_a, "rep");
     cell.metal(Metal2, {centre(rep_pad) - half_wire, gate_y - half_wire, rep_riser + half_wire, gate_y + half_wire}, "rep");
     // o1: amplifier's diode side, up on Metal3 and over to the PMOS mirror
     cell.via2(o1_exit, o1_strap, "o1");
@@ -145,28 +128,26 @@ BuiltCell eph_cmlbias() {
 
     // PMOS mirror over the capacitor
     auto pmos = [&](const char* name, const char* drain, Nm x, int contact_gate) {
-        const Nm pitch = 160 + 2 * 110 + 500;
-        const Nm contact = x + 70 + 160 + 110 + contact_gate * pitch + 250;
-        return cell.mos({name, Channel::p, drain, "o1", "VDD", 1350, 500, 6, x, pmos_bottom, contact});
+        return cell.mos({name, Channel::p, drain, "o1", "VDD", 1350, 500, 6, x, pmos_bottom, gate_centre(x, 500, contact_gate)});
     };
     const PlacedMos m4 = pmos("M4", "VBN", 47200, 2);
     const PlacedMos m3 = pmos("M3", "o1", 53620, 0);
     for (const PlacedMos* m : {&m4, &m3})
-        for (const Rect& column : m->source_metal) to_rail(column, row::height, "VDD");
+        for (const Rect& column : m->source_metal) to_rail(cell, column, row::height, "VDD");
     cell.strap(m4, Terminal::drain, pmos_strap, "VBN");
     cell.strap(m3, Terminal::drain, pmos_strap, "o1");
     cell.via1(centre(m4.gate_metal), pmos_gate_y, "o1");
     cell.via1(centre(m3.gate_metal), pmos_gate_y, "o1");
     const Nm diode = centre(m3.drain_metal.front());
     cell.metal(Metal2, {centre(m4.gate_metal) - half_wire, pmos_gate_y - half_wire, diode + half_wire, pmos_gate_y + half_wire}, "o1");
-    riser(diode, pmos_gate_y, pmos_strap, "o1");
+    riser(cell, diode, pmos_gate_y, pmos_strap, "o1");
     const Nm m4_drop = centre(m4.drain_metal.front());
-    riser(m4_drop, pmos_strap, track.centre_y(), "VBN");
+    riser(cell, m4_drop, pmos_strap, track.centre_y(), "VBN");
     cell.via2(m4_drop, track.centre_y(), "VBN");
     // o1 crosses the cell on Metal3 below the VBN track
     cell.via2(centre(m4.gate_metal), o1_run, "o1");
     cell.metal(Metal3, {o1_exit - 100, o1_run - 100, centre(m4.gate_metal) + 145, o1_run + 100}, "o1");
-    riser(centre(m4.gate_metal), o1_run, pmos_gate_y, "o1");
+    riser(cell, centre(m4.gate_metal), o1_run, pmos_gate_y, "o1");
 
     // Resistor rows: the divider above, the amplifier's bias chain and R_L below
     auto unit = [&](const std::string& name, const std::string& left, const std::string& right, int k, Nm y) {
@@ -205,35 +186,35 @@ BuiltCell eph_cmlbias() {
     cell.metal(Metal1, {top.x0, top.y1, top.x1, row::height}, "VDD");
     const Nm divider_low = divider.back().right_metal.centre_x();
     cell.via1(divider_low, divider.back().right_metal.centre_y(), "VSS");
-    riser(divider_low, divider.back().right_metal.centre_y(), 1200, "VSS");
+    riser(cell, divider_low, divider.back().right_metal.centre_y(), 1200, "VSS");
     cell.via1(divider_low, 1200, "VSS");
     const Nm upper_y = divider.front().left_metal.centre_y();
     const Nm lower_y = chain.front().left_metal.centre_y();
     // clkhi to the clock replica's gate
     cell.via1(clkhi_tap, upper_y, "clkhi");
-    riser(clkhi_tap, upper_y, track_b, "clkhi");
+    riser(cell, clkhi_tap, upper_y, track_b, "clkhi");
     run3(clkhi_tap, centre(mc.gate_metal), track_b, "clkhi");
-    riser(centre(mc.gate_metal), track_b, gate_y, "clkhi");
+    riser(cell, centre(mc.gate_metal), track_b, gate_y, "clkhi");
     // ref to the amplifier
     cell.via1(ref_tap, upper_y, "ref");
-    riser(ref_tap, upper_y, track_c, "ref");
+    riser(cell, ref_tap, upper_y, track_c, "ref");
     run3(ref_tap, centre(ref_pad), track_c, "ref");
-    riser(centre(ref_pad), track_c, ref_landing, "ref");
+    riser(cell, centre(ref_pad), track_c, ref_landing, "ref");
     // nb from the bias chain, straight down to the mirror's gates
     const Nm nb_end = chain.front().left_metal.centre_x();
     cell.via1(nb_end, lower_y, "nb");
-    riser(nb_end, lower_y, gate_y, "nb");
+    riser(cell, nb_end, lower_y, gate_y, "nb");
     cell.metal(Metal2, {nb_end - half_wire, gate_y - half_wire, centre(m5.gate_metal) + half_wire, gate_y + half_wire}, "nb");
     // VDD of the bias chain and R_L, and the data replica's gate, up to the rail
     cell.via1(supply_tap, lower_y, "VDD");
-    riser(supply_tap, lower_y, row::height, "VDD");
+    riser(cell, supply_tap, lower_y, row::height, "VDD");
     cell.via1(supply_tap, row::height, "VDD");
-    riser(centre(md.gate_metal), gate_y, row::height, "VDD");
+    riser(cell, centre(md.gate_metal), gate_y, row::height, "VDD");
     cell.via1(centre(md.gate_metal), row::height, "VDD");
     // R_L to the replica drain
     const Nm load_end = load.right_metal.centre_x();
     cell.via1(load_end, lower_y, "rep");
-    riser(load_end, lower_y, track_a, "rep");
+    riser(cell, load_end, lower_y, track_a, "rep");
     run3(load_end, rep_riser, track_a, "rep");
     // Contacts on the inner ring sides, in the gaps between devices and, above, between resistor bodies
     for (Nm x : {2620, 10820, 18040, 29340, 38600, 44980, 53220}) cell.tie_contact(x, Channel::n);

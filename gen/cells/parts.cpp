@@ -1,6 +1,24 @@
 #include "parts.hpp"
 
+#include <algorithm>
+
 namespace eph::cells {
+
+using sg13g2::Metal1;
+using sg13g2::Metal2;
+
+void riser(CellBuilder& cell, Nm x, Nm y0, Nm y1, const std::string& net) {
+    cell.metal(Metal2, {x - half_wire, std::min(y0, y1) - half_wire, x + half_wire, std::max(y0, y1) + half_wire}, net);
+}
+
+void to_rail(CellBuilder& cell, const Rect& column, Nm rail_y, const std::string& net) {
+    cell.metal(Metal1, {column.x0, std::min(column.y0, rail_y), column.x1, std::max(column.y1, rail_y)}, net);
+}
+
+Nm gate_centre(Nm x, Nm length, int gate) {
+    const Nm pitch = 160 + 2 * 110 + length;
+    return x + 70 + 160 + 110 + gate * pitch + length / 2;
+}
 
 InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const std::string& output, const std::string& name,
                         Nm n_width, Nm p_width) {
@@ -24,6 +42,59 @@ InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const
     const Nm half = 130;
     return {{input_track - half, n.gate_metal.y0, input_track + half, p.gate_metal.y1},
             {output_track - half, n.drain_metal.front().y0, output_track + half, p.drain_metal.front().y1}};
+}
+
+CmlTail cml_tail(CellBuilder& cell, Nm x) {
+    auto nmos = [&](const char* name, const char* drain, const char* source, Nm finger, int fingers, Nm length, Nm offset) {
+        return cell.mos({name, Channel::n, drain, "vbf", source, finger, length, fingers, x + offset, nmos_top - finger,
+                         gate_centre(x + offset, length, 0)});
+    };
+
+    // Devices, MS and MCF tied to VSS
+    const CmlTail tail{nmos("MT1", "t", "m", 1500, 8, 130, 0), nmos("MT2", "t", "m", 1500, 8, 130, 5180),
+                       nmos("MS", "m", "VSS", 1350, 6, 500, 10360), nmos("MCF", "VSS", "VSS", 1500, 4, 1000, 16740)};
+    for (const Rect& column : tail.lower.source_metal) to_rail(cell, column, 0, "VSS");
+    for (const auto& columns : {tail.capacitor.source_metal, tail.capacitor.drain_metal})
+        for (const Rect& column : columns) to_rail(cell, column, 0, "VSS");
+
+    // Straps: t low, m high
+    for (const PlacedMos* m : {&tail.upper_left, &tail.upper_right}) cell.strap(*m, Terminal::drain, low_strap, "t");
+    cell.metal(Metal2, {tail.upper_left.drain_metal.front().centre_x(), low_strap - slim / 2,
+                        tail.upper_right.drain_metal.back().centre_x(), low_strap + slim / 2}, "t");
+    for (const PlacedMos* m : {&tail.upper_left, &tail.upper_right}) cell.strap(*m, Terminal::source, high_strap, "m");
+    cell.strap(tail.lower, Terminal::drain, high_strap, "m");
+    cell.metal(Metal2, {tail.upper_left.source_metal.front().centre_x(), high_strap - half_wire,
+                        tail.lower.drain_metal.back().centre_x(), high_strap + half_wire}, "m");
+
+    // Gates on vbf
+    for (const PlacedMos* m : {&tail.upper_left, &tail.upper_right, &tail.lower, &tail.capacitor})
+        cell.via1(m->gate_metal.centre_x(), gate_y, "vbf");
+    cell.metal(Metal2, {tail.upper_left.gate_metal.centre_x() - half_wire, gate_y - half_wire,
+                        tail.capacitor.gate_metal.centre_x() + half_wire, gate_y + half_wire}, "vbf");
+    return tail;
+}
+
+std::vector<PlacedResistor> vbn_filter(CellBuilder& cell, Nm x) {
+    // Units and their links
+    const std::vector<std::string> nets{"VBN", "f1", "f2", "f3", "vbf"};
+    std::vector<PlacedResistor> units;
+    for (int k = 0; k < 4; ++k)
+        units.push_back(cell.resistor({"RF" + std::to_string(k + 1), nets[k], nets[k + 1], x + k * unit_pitch, resistor_row, unit_length}));
+    for (int k = 0; k + 1 < 4; ++k)
+        cell.metal(Metal1, {units[k].right_metal.x0, units[k].right_metal.y0, units[k + 1].left_metal.x1, units[k].right_metal.y1},
+                   nets[k + 1]);
+
+    // VBN from the track, vbf down to the gates
+    const Rect track = cell.bias_track();
+    const Nm row_y = units.front().left_metal.centre_y();
+    const Nm vbn_x = units.front().left_metal.centre_x();
+    cell.via1(vbn_x, row_y, "VBN");
+    riser(cell, vbn_x, row_y, track.centre_y(), "VBN");
+    cell.via2(vbn_x, track.centre_y(), "VBN");
+    const Nm vbf_x = units.back().right_metal.centre_x();
+    cell.via1(vbf_x, row_y, "vbf");
+    riser(cell, vbf_x, row_y, gate_y, "vbf");
+    return units;
 }
 
 }  // namespace eph::cells

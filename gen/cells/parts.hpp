@@ -1,9 +1,35 @@
 // Pieces that several cell descriptions share
 #pragma once
 
+#include <string>
+#include <vector>
+
 #include "../src/layout.hpp"
 
 namespace eph::cells {
+
+// Heights of the NMOS row that the CML cells share
+// NMOS tops are aligned so that every gate contact sits at one height
+inline constexpr Nm nmos_top = 1980;
+inline constexpr Nm gate_y = 2290;  // centre of the NMOS gate contacts
+inline constexpr Nm low_strap = 840;
+inline constexpr Nm high_strap = 1560;
+inline constexpr Nm slim = 200;       // Metal2 straps of a pair's three nets
+inline constexpr Nm half_wire = 150;  // Metal2 risers and straps are 0.3 um wide
+
+// rppd units
+inline constexpr Nm resistor_row = 4830;
+inline constexpr Nm unit_length = 2600;
+inline constexpr Nm unit_pitch = 3640;
+
+// Metal2 wire 0.3 um wide from y0 to y1 at x
+void riser(CellBuilder& cell, Nm x, Nm y0, Nm y1, const std::string& net);
+
+// Metal1 column stretched to the rail at rail_y
+void to_rail(CellBuilder& cell, const Rect& column, Nm rail_y, const std::string& net);
+
+// Centre of gate number gate, counted from 0, of a device placed at x
+Nm gate_centre(Nm x, Nm length, int gate);
 
 // Static inverter of four sites whose left cell edge is at x: one NMOS and one
 // PMOS finger of L 0.13 um, 0.74 and 1.12 um wide unless given, sources to the
@@ -18,5 +44,24 @@ struct InverterStrips {
 
 InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const std::string& output, const std::string& name,
                         Nm n_width = 740, Nm p_width = 1120);
+
+// Tail stack of the CML gates, placed from x rightwards: MT1 and MT2, the two
+// halves of the upper device, over MS, with the filter capacitor MCF, all
+// gated by vbf. The stack's top is strapped as t at low_strap and its middle
+// as m at high_strap. The caller joins its pair's sources to t.
+struct CmlTail {
+    PlacedMos upper_left;
+    PlacedMos upper_right;
+    PlacedMos lower;
+    PlacedMos capacitor;
+};
+
+CmlTail cml_tail(CellBuilder& cell, Nm x);
+
+// Local VBN filter: four rppd units in series from VBN to vbf in the resistor
+// row, the first body starting at x. VBN drops onto the first head from the
+// template's Metal3 track, and vbf runs down from the last head to the tail's
+// gate row.
+std::vector<PlacedResistor> vbn_filter(CellBuilder& cell, Nm x);
 
 }  // namespace eph::cells

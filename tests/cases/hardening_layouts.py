@@ -59,7 +59,7 @@ def _boxes(region):
     return found
 
 
-def write(shapes, path):
+def write(shapes, path, labels=None):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("case")
@@ -67,5 +67,9 @@ def write(shapes, path):
         index = layout.layer(number, datatype)
         for box in boxes:
             top.shapes(index).insert(db.Box(*box))
+    for (number, datatype), texts in (labels or {}).items():
+        index = layout.layer(number, datatype)
+        for text, x, y in texts:
+            top.shapes(index).insert(db.Text(text, db.Trans(x, y)))
     layout.write(str(path))
     return path

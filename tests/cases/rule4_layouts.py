@@ -1,6 +1,6 @@
 """Small layouts for rule 4: VBN on its Metal3 track, through an rppd, to a gate. Drawn in nm."""
 
-import klayout.db as db
+from cases import hardening_layouts
 
 NUMBERS = {"height_nm": 5880, "site_nm": 480, "vbn_centre_nm": 2940, "vbn_width_nm": 200, "vbn_end_gap_nm": 105}
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
@@ -54,16 +54,4 @@ def no_filter(case):
 
 def write(case, path):
     shapes, labels = case
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("case")
-    for (number, datatype), boxes in shapes.items():
-        index = layout.layer(number, datatype)
-        for box in boxes:
-            top.shapes(index).insert(db.Box(*box))
-    for (number, datatype), texts in labels.items():
-        index = layout.layer(number, datatype)
-        for text, x, y in texts:
-            top.shapes(index).insert(db.Text(text, db.Trans(x, y)))
-    layout.write(str(path))
-    return path
+    return hardening_layouts.write(shapes, path, labels)
