@@ -23,5 +23,33 @@ meas tran rise7 when v(Z)=$&half rise=7
 meas tran rise8 when v(Z)=$&half rise=8
 let duty = (fall5 - first + fall6 - rise6 + fall7 - rise7 + fall8 - rise8) / (last - first) * 100
 echo duty_pct = $&duty
+
+* Input capacitance as the charge that each input draws over its 200 mV step,
+* from the start of one edge to the start of the next, while the other input
+* makes the complementary step
+meas tran q_inp_rise integ i(Vp) from=5.19n to=5.69n
+meas tran q_inn_fall integ i(Vn) from=5.19n to=5.69n
+meas tran q_inp_fall integ i(Vp) from=5.69n to=6.19n
+meas tran q_inn_rise integ i(Vn) from=5.69n to=6.19n
+let inp_rise_ff = abs(q_inp_rise) / 0.2 * 1e15
+let inn_fall_ff = abs(q_inn_fall) / 0.2 * 1e15
+let inp_fall_ff = abs(q_inp_fall) / 0.2 * 1e15
+let inn_rise_ff = abs(q_inn_rise) / 0.2 * 1e15
+echo inp_rise_cap_ff = $&inp_rise_ff
+echo inn_fall_cap_ff = $&inn_fall_ff
+echo inp_fall_cap_ff = $&inp_fall_ff
+echo inn_rise_cap_ff = $&inn_rise_ff
+
+* The larger over the smaller on each edge of INP
+let ratio_rise = inp_rise_ff / inn_fall_ff
+if inn_fall_ff > inp_rise_ff
+  let ratio_rise = inn_fall_ff / inp_rise_ff
+end
+let ratio_fall = inp_fall_ff / inn_rise_ff
+if inn_rise_ff > inp_fall_ff
+  let ratio_fall = inn_rise_ff / inp_fall_ff
+end
+echo input_cap_ratio = $&ratio_rise
+echo input_cap_ratio = $&ratio_fall
 .endc
 .end
