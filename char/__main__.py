@@ -43,13 +43,11 @@ def main(argv=None):
     for corner in corners:
         for name in names:
             description = described[name]
-            if description.get("physical"):
-                continue
             netlist = Path(args.netlists) / f"{name}.spice"
             if not netlist.is_file():
                 sys.exit(f"char: no extracted netlist {netlist}; run signoff extract first")
             ports = setup.ports(netlist, name)
-            for arc in description["arcs"]:
+            for arc in description.get("arcs", []):
                 planned += [decks.arc_deck(name, description, arc, edge, corner, netlist, ports, held.get((name, corner.name)))
                             for edge in (1, 0)]
             planned.append(decks.leakage_deck(name, description, corner, netlist, ports))

@@ -4,13 +4,20 @@ layout that KLayout renders from the built GDS."""
 
 import argparse
 import os
+import re
+import sys
 import tomllib
 from pathlib import Path
 
-from char import liberty, setup
+from char import liberty, measured, setup
 
 OUT = setup.ROOT / "doc" / "datasheets"
 SLEW, LOADS = 1, (1, 2, 3)  # 0.05 ns and 4, 12, 30 fF
+
+# Bench figures that no row binds: (bench, printed name, words, unit)
+BENCH_FIGURES = {
+    "eph_c2m_x1": [("c2m", "tail_min_v", "The least tail-node voltage during a transition of A", "V")],
+}
 
 
 def lef_pins(cell):
@@ -40,6 +47,17 @@ def spec_rows(cell):
     return rows
 
 
+POWER_UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
+
+
+def watts_per_unit(library):
+    """Watts in one leakage_power_unit of a Liberty library group."""
+    found = re.fullmatch(r"(\d+)\s*(pW|nW|uW|mW|W)", library.attributes.get("leakage_power_unit", "").strip())
+    if not found:
+        raise liberty.LibertyError(f"library {library.name} has no leakage_power_unit that can be read")
+    return int(found[1]) * POWER_UNITS[found[2]]
+
+
 def render(cell, png):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -52,17 +70,18 @@ def render(cell, png):
     view.save_image(str(png), max(120, round(height * box.width() / box.height())), height)
 
 
-def page(cell, corners, libraries):
+def page(cell, corners, paths, run):
     width, height = setup.size_um(cell)
     lines = [f"# {cell}", "",
              "<!-- Written by char/datasheet.py from the LEF, the Liberty, the CDL and the specification. Rebuild with make datasheets. -->", "",
              f"![{cell} layout]({cell}.png)", "",
-             "Timing, capacitance and leakage come from the committed Liberty of each corner, which `make char` "
+             "Timing, capacitance and static power come from the committed Liberty of each corner, which `make char` "
              "writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.", "",
              "## Size", "",
              "| Width | Height | Sites | Area |", "|---|---|---|---|",
              f"| {width:g} um | {height:g} um | {round(width / 0.48)} | {width * height:.4g} um2 |", ""]
-    groups = {corner.name: liberty.read(libraries[corner.name]).one("cell", cell) for corner in corners}
+    libraries = {corner.name: liberty.read(paths[corner.name]) for corner in corners}
+    groups = {name: library.one("cell", cell) for name, library in libraries.items()}
 
     # Pins
     lines += ["## Pins", "", "| Pin | Direction | Use | " + " | ".join(f"Capacitance at {name}" for name in groups) + " |",
@@ -102,42 +121,69 @@ def page(cell, corners, libraries):
                         lines.append(f"| {corner.name} | {timing.attributes['related_pin']} to {pin.name} | {table} | "
                                      + " | ".join(f"{row[at] * 1e3:.1f}" for at in LOADS) + " |")
         lines.append("")
-    lines += ["## Leakage", ""]
+    lines += ["## Static power", ""]
     if all("cell_leakage_power" in group.attributes for group in groups.values()):
-        lines += ["| Corner | Mean | States |", "|---|---|---|"]
+        lines += ["The static power is all that the supply delivers with the inputs still, tail and bias currents included. "
+                  "Liberty carries it as cell_leakage_power, so that a power report of a block counts it.", "",
+                  "| Corner | Static power | By input state |", "|---|---|---|"]
         for corner, group in zip(corners, groups.values()):
-            states = ", ".join(f"{one.attributes['when']}: {one.number('value'):.3g} pW" for one in group.all("leakage_power"))
+            unit = watts_per_unit(libraries[corner.name]) * 1e6
+            states = ", ".join(f"{one.attributes['when']}: {one.number('value') * unit:.4g} uW" for one in group.all("leakage_power"))
             lines.append(f"| {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C) | "
-                         f"{group.number('cell_leakage_power'):.3g} pW | {states} |")
-    elif found:
-        lines.append("Not characterised: the cell has no logic, and the benches of its specification rows judge it.")
+                         f"{group.number('cell_leakage_power') * unit:.4g} uW | {states or 'one state, no inputs'} |")
     else:
-        lines.append("None: the cell has no devices.")
+        lines.append("Not characterised.")
     lines.append("")
 
     # Specification
     rows = spec_rows(cell)
     lines += ["## Specification", ""]
     if rows:
-        lines += ["| Row | Figure | Min | Max | Unit |", "|---|---|---|---|---|"]
-        lines += [f"| {row['name']} | {row['figure']} | {row.get('min', '')} | {row.get('max', '')} | {row.get('unit', '')} |" for row in rows]
-        lines += ["", "Whether each row is met stands in the last sign-off run and in `signoff/pending`."]
+        lines += [f"The figures were measured by `signoff run signoff/eph.toml` (signoff {run.version}, verdict {run.verdict}) on the "
+                  f"extracted cell, whose GDS hashed to {run.inputs[f'build/gds/{cell}.gds'][:12]} in that run. "
+                  "A row of a cell that is not built yet stays open in `signoff/pending`.", "",
+                  "| Row | Limit | Least | Greatest | Status |", "|---|---|---|---|---|"]
+        for row in rows:
+            limit = ", ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
+                                                f"at most {row['max']:g}" if "max" in row else "") if part)
+            values = run.rows.get(row["name"], [])
+            if values:
+                least, greatest = measured.span(values)
+                lines.append(f"| {row['name']} | {limit} {row.get('unit', '')} | {least.value:.4g} at {least.where} | "
+                             f"{greatest.value:.4g} at {greatest.where} | {'met' if measured.met(values, row) else 'missed'} |")
+            else:
+                lines.append(f"| {row['name']} | {limit} {row.get('unit', '')} | | | not measured |")
     else:
         lines.append("No row of the specification names this cell.")
+    for bench, name, about, unit in BENCH_FIGURES.get(cell, ()):
+        values = measured.bench_figure(run, bench, name)
+        least, greatest = measured.span(values)
+        nominal = {one.where: one.value for one in values}
+        corners_text = ", ".join(f"{corner.name} {nominal[corner.name]:.3g} {unit}" for corner in corners if corner.name in nominal)
+        lines += ["", f"{about} ({name}, printed by the {bench} bench of the same run): {corners_text}, "
+                  f"and {least.value:.3g} {unit} at the lowest, at {least.where}."]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char.datasheet")
     parser.add_argument("--cells", nargs="*")
+    parser.add_argument("--run", default=str(measured.RUN), help="folder of the signoff run whose figures the pages quote")
     args = parser.parse_args(argv)
     corners = setup.corners()
     libraries = {corner.name: setup.ROOT / "lib" / f"{corner.library}.lib" for corner in corners}
     OUT.mkdir(parents=True, exist_ok=True)
-    for cell in args.cells or [name for name, entry in setup.cells().items() if not entry.get("kit")]:
-        render(cell, OUT / f"{cell}.png")
-        (OUT / f"{cell}.md").write_text(page(cell, corners, libraries))
-        print(f"datasheet: wrote {OUT / cell}.md")
+    try:
+        run = measured.load(args.run)
+        cells = args.cells or [name for name, entry in setup.cells().items() if not entry.get("kit")]
+        for cell in cells:
+            measured.check_cell(run, cell)
+        for cell in cells:
+            render(cell, OUT / f"{cell}.png")
+            (OUT / f"{cell}.md").write_text(page(cell, corners, libraries, run))
+            print(f"datasheet: wrote {OUT / cell}.md")
+    except (measured.MeasuredError, liberty.LibertyError) as error:
+        sys.exit(f"datasheet: {error}")
 
 
 if __name__ == "__main__":

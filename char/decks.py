@@ -69,7 +69,7 @@ def levels(description, pin, vdd):
 
 def legal(description, state):
     """Whether an input state keeps every complementary pair complementary."""
-    inputs = description["inputs"]
+    inputs = description.get("inputs", [])
     return all(state[inputs.index(a)] != state[inputs.index(b)] for a, b in description.get("complements", []))
 
 
@@ -135,8 +135,10 @@ def arc_deck(cell, description, arc, output_edge, corner, netlist, ports, held=N
 
 
 def leakage_deck(cell, description, corner, netlist, ports):
-    """The DC power from all sources, the supply and the inputs' gate leakage, in every legal input state."""
-    vdd, inputs = corner.vdd, description["inputs"]
+    """The static power from all sources, the supply and the inputs' gate leakage, in every legal input state.
+
+    A cell without inputs has one state, and its outputs are left open."""
+    vdd, inputs = corner.vdd, description.get("inputs", [])
     lines = _header(cell, corner, netlist, "leakage", description)
     lines += ["Vdd VDD 0 {vdd}", "Vss VSS 0 0", *(f"V{pin} {pin} 0 0" for pin in inputs), _instance(cell, ports), ".control"]
     states = [state for state in itertools.product((0, 1), repeat=len(inputs)) if legal(description, state)]

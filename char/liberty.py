@@ -59,10 +59,11 @@ def _cell(cell, description, found):
         lines.append(f'    cell_footprint : "{description["footprint"]}";')
     if description.get("physical"):
         lines += ["    dont_touch : true;", "    dont_use : true;"]
+    # Static power, tail and bias currents included, as leakage
     leakage = found.get("leakage", {})
     if leakage:
         lines.append(f"    cell_leakage_power : {sum(leakage.values()) / len(leakage) * 1e12:.6g};")
-        for state, watts in leakage.items():
+        for state, watts in leakage.items() if description.get("inputs") else ():
             lines += ["    leakage_power () {", f'      when : "{_when(description["inputs"], state)}";',
                       f"      value : {watts * 1e12:.6g};", "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",

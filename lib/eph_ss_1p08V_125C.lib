@@ -154,6 +154,7 @@ library (eph_ss_1p08V_125C) {
     area : 5.6448;
     dont_touch : true;
     dont_use : true;
+    cell_leakage_power : 0;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -563,6 +564,7 @@ library (eph_ss_1p08V_125C) {
     area : 355.622;
     dont_touch : true;
     dont_use : true;
+    cell_leakage_power : 2.95006e+08;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;

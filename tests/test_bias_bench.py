@@ -2,6 +2,7 @@ import pytest
 
 from benches import bias
 from char import setup
+from hand import tail_current_ua
 
 NETLIST = """* a small eph_cmlbias
 .subckt eph_cmlbias VBN VDD VSS
@@ -36,9 +37,7 @@ def test_a_cell_without_a_gate_on_rep_fails(tmp_path):
 
 
 def test_tail_current_at_tt_against_the_hand_calculation(tmp_path):
-    """The replica holds VDD/4 across R_L, so a load's tail carries about VDD/(4 R_L).
-
-    R_L by hand: 260 ohm/square over 2.6 um of a 0.506 um wide body, plus 70 ohm at each head, is 1476 ohm."""
+    """The replica holds VDD/4 across R_L, so a load's tail carries about VDD/(4 R_L), with R_L by hand 1476 ohm."""
     extracted = setup.ROOT / "build" / "extracted"
     for cell in ("eph_cmlbias", "eph_c2m_x1"):
         assert (extracted / f"{cell}.spice").is_file(), f"no extracted netlist of {cell}; make char writes it"
@@ -51,6 +50,6 @@ def test_tail_current_at_tt_against_the_hand_calculation(tmp_path):
     opened = tmp_path / "opened.spice"
     opened.write_text(bias.opened_loop(netlist))
     common = [f".include {header}", f".include {opened}"]
-    hand = corner.vdd / (4 * (260 * 2.6 / 0.506 + 2 * 70)) * 1e6
+    hand = tail_current_ua(corner.vdd)
     simulated = bias.tail_current(tmp_path, common, 1)
     assert abs(simulated / hand - 1) < 0.1, f"tail {simulated:.1f} uA, hand calculation {hand:.1f} uA"
