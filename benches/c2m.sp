@@ -11,14 +11,34 @@ Xload OUTP OUTN Z VBN VDD 0 eph_m2c_x1
 Cz Z 0 10f
 
 .control
-* Edges first, while Va still follows its pulse
+* Static levels with A held low, then high
+op
+let supply = v(VDD)
+let outp_low = v(OUTP)
+let outn_high = v(OUTN)
+set supply = $&supply
+set outp_low = $&outp_low
+set outn_high = $&outn_high
+alter Va dc = $supply
+op
+let swing_p = abs(v(OUTP) - $outp_low) * 1000
+let swing_n = abs(v(OUTN) - $outn_high) * 1000
+echo swing_mv = $&swing_p
+echo swing_mv = $&swing_n
+set swing_p = $&swing_p
+set swing_n = $&swing_n
+alter Va dc = 0
+
+* Edges only where both outputs swing, since an output that stays put has no
+* crossing to time. The skew and distortion rows then have no value and fail.
+if $swing_p > 20
+if $swing_n > 20
 tran 1p 3.2n 0 2p
-meas tran supply find v(VDD) at=0.45n
 meas tran p_low find v(OUTP) at=0.45n
 meas tran n_high find v(OUTN) at=0.45n
 meas tran p_high find v(OUTP) at=1.95n
 meas tran n_low find v(OUTN) at=1.95n
-let a_half = supply / 2
+let a_half = $supply / 2
 let p_half = (p_low + p_high) / 2
 let n_half = (n_low + n_high) / 2
 meas tran a_rise when v(A)=$&a_half rise=1
@@ -47,19 +67,7 @@ end
 echo skew_ps = $&skew
 echo dcd_ps = $&dcd
 echo tail_min_v = $&tail_min
-set supply = $&supply
-
-* Static levels with A held low, then high
-op
-let outp_low = v(OUTP)
-let outn_high = v(OUTN)
-set outp_low = $&outp_low
-set outn_high = $&outn_high
-alter Va dc = $supply
-op
-let swing_p = abs(v(OUTP) - $outp_low) * 1000
-let swing_n = abs(v(OUTN) - $outn_high) * 1000
-echo swing_mv = $&swing_p
-echo swing_mv = $&swing_n
+end
+end
 .endc
 .end

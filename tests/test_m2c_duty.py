@@ -6,27 +6,16 @@ VDD/2. Both run on the extracted cells with VBN from an eph_cmlbias.
 """
 
 import re
-import subprocess
-from pathlib import Path
 
-from char import setup
+import bench_runs
 
-ROOT = Path(__file__).resolve().parent.parent
 TOLERANCE_POINTS = 1.0
 
 
 def run(tmp_path, deck, pattern):
-    corner = setup.corner("tt")
-    cells = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("eph_m2c_x1", "eph_cmlbias")]
-    for path in cells:
-        assert path.is_file(), f"no extracted netlist at {path}; make char writes it"
-    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
-    header = [*setup.conditions(corner), *(f".include {path}" for path in cells)]
-    (tmp_path / ".spiceinit").write_text(setup.spiceinit())
-    (tmp_path / deck).write_text(f"* {deck} at tt\n" + "\n".join(header) + "\n" + body)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True)
-    found = re.findall(pattern, done.stdout, re.M)
-    assert done.returncode == 0 and len(found) == 1, f"{deck} printed no duty cycle:\n{done.stdout[-2000:]}"
+    text = bench_runs.run(tmp_path, deck, ["eph_m2c_x1", "eph_cmlbias"])
+    found = re.findall(pattern, text, re.M)
+    assert len(found) == 1, f"{deck} printed no duty cycle:\n{text[-2000:]}"
     return float(found[0])
 
 
