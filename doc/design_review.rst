@@ -26,10 +26,9 @@ Findings R1 to R12
        PVT point.
      - The bias bench (``benches/bias.py``), which signoff runs on the
        extracted eph_cmlbias for the tail_current, bias_fanout, bias_start and
-       bias_stability rows at every PVT point. Its loads are a schematic copy
-       of the planned eph_c2m_x1 until that cell is drawn, so the rows stay
-       listed until then. ``tests/test_bias_bench.py`` compares the tail
-       current at tt with VDD/(4 R_L).
+       bias_stability rows at every PVT point. Its loads are extracted
+       eph_c2m_x1 cells as drawn. ``tests/test_bias_bench.py`` compares the
+       tail current at tt with VDD/(4 R_L).
    * - R2
      - The self-cascode tail of 8/0.13 over 8/0.5 um had no knee near 0.2 V
        and left 27 mV of margin at ss.
@@ -58,8 +57,8 @@ Findings R1 to R12
        on an eph_cmlbias with eight loads.
      - The local filters of eph_c2m_x1 and eph_m2c_x1 and rule 4 of
        ``checks/hardening.py``, which traces VBN from its track and fails if it
-       reaches a gate before a filter resistor. The qcrit_bias and qcrit_bias_held_state rows of the
-       critical-charge study, which come after eph_cmllat.
+       reaches a gate before a filter resistor. The qcrit_bias row of the
+       critical-charge study, which comes after eph_cmllat.
    * - R5
      - Both readers accept a string record without its pad byte, so the
        cross-read misses the commonest writer slip.
@@ -79,8 +78,8 @@ Findings R1 to R12
      - The first latch sizes gave 8.9 fC of critical charge at ss.
      - serious
      - A hold pair as wide as the clock pair and about 30 fF per output.
-     - The qcrit_latch and qcrit_latch_swept rows, which come with eph_cmllat
-       and the critical-charge study.
+     - The qcrit_latch row, which comes with eph_cmllat and the
+       critical-charge study.
    * - R8
      - The plan's CI came to at least 80 minutes on two cores.
      - serious
@@ -129,42 +128,144 @@ built GDS by ``checks/hardening.py`` in each CI run. The planted faults ring_gap
 and bias_on_vdd show that check catching an open ring and a VBN track off its
 place.
 
-Second review of the plan
--------------------------
+Findings R13 to R27
+-------------------
 
-Three cases came from a second reading of the plan and the specification, with
-nothing simulated. Each held for the plan, and each stands as a row of our own
-configuration (``signoff/eph.toml``). A row whose bench or cell is not built
-yet is listed in ``signoff/pending``.
+The second review measured the central cells as built and probed our own
+checks, then the plan and the specification changed again. Its three cases
+on the swing floor, the bias strike and the strike time had first stood as
+rows of our own configuration. The locked specification now holds each of
+them with the same or a stronger bound, so those project rows are gone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 40 38
+   :widths: 6 24 9 28 33
 
-   * - Case
-     - What fails
-     - What the project holds
-   * - Swing floor of 1.5 mV
-     - The specification's c2m_swing and latch_swing rows accept any swing
-       above 1.5 mV. A c2m stage at -55 C and 1.08 V with 150 uA into an
-       effective 700 ohm swings about 105 mV and passes them, while eph_m2c_x1
-       is specified for a 200 mV input.
-     - The rows c2m_swing_band and latch_swing_band hold the same figures to
-       200 to 450 mV at every PVT point. c2m_swing_band is judged by
-       ``benches/c2m.sp`` and met. latch_swing_band is pending until
-       eph_cmllat and its bench exist.
-   * - qcrit_bias cannot fail
-     - With static full-swing inputs, a drop of VBN lowers the tail current of
-       every eph_c2m_x1, so both outputs rise toward VDD. The differential
-       value shrinks but never changes sign, so no upset is counted at any
-       charge. A latch holding state on the same VBN would lose it.
-     - The row qcrit_bias_held_state strikes VBN with eph_cmllat cores holding
-       each state and eph_m2c_x1 cells among the eight loads, and counts a lost
-       state or a wrong Z. Pending until eph_cmllat and the study exist.
-   * - One strike time for the latch
-     - The latch is struck "near the clock edge" at one time. A strike 300 ps
-       before the master closes leaves about half of the disturbance at the
-       edge, so the charge found can be nearly twice the least one.
-     - The row qcrit_latch_swept asks for the least charge over strike times
-       swept across both clock edges and the hold phase, with D equal to and
-       opposite the stored value. Pending until eph_cmllat and the study exist.
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R13
+     - The complement of A came from one inverter and the true signal from
+       two, so the outputs crossed 76 ps apart at tt and 134 ps at ss, with
+       the tail node down to 0.08 V.
+     - serious
+     - SPLITTER_FIX
+     - The c2m_skew and c2m_dcd rows, judged by ``benches/c2m.sp`` at tt
+       and ss with a real eph_m2c_x1 on each output. ``tests/test_c2m_skew.py``
+       compares skew_ps with the Liberty delays at the bench's slew and
+       load. The datasheet gives the least tail-node voltage from the bench.
+   * - R14
+     - eph_m2c_x1 loaded INN with 25.5 fF and INP with 9.2 fF at tt, from
+       the Miller capacitance on the mirror's output side.
+     - serious
+     - BALANCE_FIX
+     - The m2c_input_balance row, judged by ``benches/m2c.sp`` at tt and ss.
+       ``tests/test_m2c_balance.py`` compares each input's capacitance and
+       the ratio with the Liberty pin capacitances. The duty-cycle rows stay
+       judged by the same bench.
+   * - R15
+     - A schematic divider reached about 1.85 GHz at ss with an 18 um hold
+       pair but 19.3 fC of critical charge, and 31.3 fC but 1.4 GHz with a
+       30 um hold pair and 30 fF per output.
+     - serious
+     - The latch stack equals the replica, and the latch is sized from a
+       swept study of both figures.
+     - The latch sizing study, which comes with eph_cmllat
+       (``library:study:latch_sizing`` in ``signoff/pending``).
+   * - R16
+     - The locked swing rows accepted 1.5 mV and named outputs that the cell
+       does not have.
+     - serious
+     - 200 mV in the locked c2m_swing and latch_swing rows, with the outputs
+       named OUTP and OUTN.
+     - c2m_swing, judged by ``benches/c2m.sp`` at every PVT point of both
+       corners. latch_swing comes with eph_cmllat and its bench.
+   * - R17
+     - Eight eph_c2m_x1 loads on a struck VBN never change sign, so the bias
+       strike could not fail.
+     - serious
+     - qcrit_bias counts eph_m2c_x1 loads and holding eph_cmllat cores, and a
+       lost state or a wrong Z is an upset.
+     - The qcrit_bias row, pending until eph_cmllat and the critical-charge
+       study exist.
+   * - R18
+     - One strike time near the clock edge can nearly double the reported
+       charge.
+     - serious
+     - qcrit_latch sweeps the strike time across both clock edges and the
+       hold phase, and the D edge around the closing edge.
+     - The qcrit_latch row, pending until eph_cmllat and the study exist.
+   * - R19
+     - The phase margin passed a loop of the wrong sense (264.8 deg for a
+       real 84.8 deg loop flipped).
+     - serious
+     - The phase at the lowest frequency must lie within 90 deg of 0, and the
+       margin is compared once with a step response.
+     - Not repaired yet, listed as ``library:check:phase_sign``.
+   * - R20
+     - Raising the replica's current by lowering R_L cut the schematic tail
+       margin at ss, -55 C and 1.08 V from 58 mV to 16 mV.
+     - serious
+     - The latch is k times the replica at the same current density, and
+       every point of the study is bounded by tail_margin.
+     - The tail_margin row and the latch sizing study, which come with
+       eph_cmllat.
+   * - R21
+     - A fixed-charge sweep followed by one bisection reports the wrong least
+       charge when every listed time passes.
+     - serious
+     - A short bisection at every listed time, a refinement around the
+       lowest, the D edge swept too, and a resolution test on a single RC
+       node.
+     - The critical-charge study and its RC-node tests
+       (``library:study:qcrit_rc_node``).
+   * - R22
+     - The critical-charge study came to about 23 minutes on two cores and
+       would have run twice.
+     - serious
+     - The study runs once, inside signoff, and the datasheet reads
+       signoff's values.
+     - The study comes later. The datasheets already quote the specification
+       rows from the last ``signoff run`` through ``char/measured.py``, which
+       fails unless that run read the cell's present GDS and CDL.
+   * - R23
+     - A block user met five faults: the LEF load order, no room for
+       eph_cmlbias at a 20 um tap distance, the NWell notch of an empty site,
+       a via past eph_cmlbias's top edge and abc crashing on the Liberty.
+     - moderate
+     - LEF that loads in any order, a stated tap distance, fillers of 1, 2
+       and 4 sites, nothing but rails, wells and ring diffusion past a cell's
+       edge, and dont_use on the cells that synthesis must not pick.
+     - Not repaired yet, listed as ``library:user:*`` and
+       ``library:cell:eph_fill``.
+   * - R24
+     - With VBN floating, the Verilog models passed data.
+     - moderate
+     - The block flow fails unless every VBN pin sits on the VBN net of one
+       eph_cmlbias with at most eight loads.
+     - The block flow, listed as ``library:block:bias_nets``.
+   * - R25
+     - Our own checks let five more faults through: a ring closed at a corner
+       point, VBN through Via3 and Metal4 to VDD, a BOUNDARY without ENDEL,
+       swapped partner drains or a pair naming the mirror, and a NaN final
+       value.
+     - moderate
+     - A case for each in ``tests/cases``, and each check fails it.
+     - Not repaired yet, listed as ``library:check:*``.
+   * - R26
+     - A running divider at 1.5 GHz dipped 12 mV below the knee during the
+       clock crossing, where the DC tail_margin row cannot see it.
+     - moderate
+     - None to the row. The toggle bench judges the dynamic case, and the
+       datasheet gives the least tail-node voltage seen in it.
+     - The toggle bench, which comes with eph_cmlmsff
+       (``library:study:toggle_tail``).
+   * - R27
+     - A one-site filler drawn with the template's rings leaves a 0.18 um
+       Activ hole, under Act.b.
+     - moderate
+     - Fillers hold no device, so they carry rails, wells and implants
+       without a ring of their own.
+     - eph_fill, listed as ``library:cell:eph_fill``.
