@@ -44,23 +44,27 @@ InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const
             {output_track - half, n.drain_metal.front().y0, output_track + half, p.drain_metal.front().y1}};
 }
 
-CmlTail cml_tail(CellBuilder& cell, Nm x) {
-    auto nmos = [&](const char* name, const char* drain, const char* source, Nm finger, int fingers, Nm length, Nm offset) {
+namespace {
+
+CmlTail tail_stack(CellBuilder& cell, Nm x, const std::string& left_drain, const std::string& right_drain) {
+    auto nmos = [&](const char* name, const std::string& drain, const char* source, Nm finger, int fingers, Nm length, Nm offset) {
         return cell.mos({name, Channel::n, drain, "vbf", source, finger, length, fingers, x + offset, nmos_top - finger,
                          gate_centre(x + offset, length, 0)});
     };
 
     // Devices, MS and MCF tied to VSS
-    const CmlTail tail{nmos("MT1", "t", "m", 1500, 8, 130, 0), nmos("MT2", "t", "m", 1500, 8, 130, 5180),
+    const CmlTail tail{nmos("MT1", left_drain, "m", 1500, 8, 130, 0), nmos("MT2", right_drain, "m", 1500, 8, 130, 5180),
                        nmos("MS", "m", "VSS", 1350, 6, 500, 10360), nmos("MCF", "VSS", "VSS", 1500, 4, 1000, 16740)};
     for (const Rect& column : tail.lower.source_metal) to_rail(cell, column, 0, "VSS");
     for (const auto& columns : {tail.capacitor.source_metal, tail.capacitor.drain_metal})
         for (const Rect& column : columns) to_rail(cell, column, 0, "VSS");
 
-    // Straps: t low, m high
-    for (const PlacedMos* m : {&tail.upper_left, &tail.upper_right}) cell.strap(*m, Terminal::drain, low_strap, "t");
-    cell.metal(Metal2, {tail.upper_left.drain_metal.front().centre_x(), low_strap - slim / 2,
-                        tail.upper_right.drain_metal.back().centre_x(), low_strap + slim / 2}, "t");
+    // Straps: each half's drains low, joined where the halves share one net, m high
+    cell.strap(tail.upper_left, Terminal::drain, low_strap, left_drain);
+    cell.strap(tail.upper_right, Terminal::drain, low_strap, right_drain);
+    if (left_drain == right_drain)
+        cell.metal(Metal2, {tail.upper_left.drain_metal.front().centre_x(), low_strap - slim / 2,
+                            tail.upper_right.drain_metal.back().centre_x(), low_strap + slim / 2}, left_drain);
     for (const PlacedMos* m : {&tail.upper_left, &tail.upper_right}) cell.strap(*m, Terminal::source, high_strap, "m");
     cell.strap(tail.lower, Terminal::drain, high_strap, "m");
     cell.metal(Metal2, {tail.upper_left.source_metal.front().centre_x(), high_strap - half_wire,
@@ -72,6 +76,17 @@ CmlTail cml_tail(CellBuilder& cell, Nm x) {
     cell.metal(Metal2, {tail.upper_left.gate_metal.centre_x() - half_wire, gate_y - half_wire,
                         tail.capacitor.gate_metal.centre_x() + half_wire, gate_y + half_wire}, "vbf");
     return tail;
+}
+
+}  // namespace
+
+CmlTail cml_tail(CellBuilder& cell, Nm x) {
+    return tail_stack(cell, x, "t", "t");
+}
+
+CmlTail split_tail(CellBuilder& cell, Nm x, const std::string& left_drain, const std::string& right_drain) {
+    if (left_drain == right_drain) throw LayoutError("split_tail: both halves name the drain net " + left_drain);
+    return tail_stack(cell, x, left_drain, right_drain);
 }
 
 std::vector<PlacedResistor> vbn_filter(CellBuilder& cell, Nm x) {

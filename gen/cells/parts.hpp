@@ -58,6 +58,11 @@ struct CmlTail {
 
 CmlTail cml_tail(CellBuilder& cell, Nm x);
 
+// The same stack with the drains of its two upper halves on nets of their own,
+// so that each half feeds a pair of its own. Each half is strapped at low_strap
+// over its own drains only, and the caller draws the rest of each net.
+CmlTail split_tail(CellBuilder& cell, Nm x, const std::string& left_drain, const std::string& right_drain);
+
 // Local VBN filter: four rppd units in series from VBN to vbf in the resistor
 // row, the first body starting at x. VBN drops onto the first head from the
 // template's Metal3 track, and vbf runs down from the last head to the tail's

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "../cells/cells.hpp"
+#include "../cells/parts.hpp"
 #include "../src/gds_writer.hpp"
 
 using namespace eph;
@@ -153,6 +154,22 @@ int main() {
         CellBuilder cell("probe", 16);
         cell.resistor({"R0", "a", "b", 1000, 3800, 2600, 495});
     }, "Rppd.a"), "an rppd 5 nm narrower than Rppd.a is refused");
+
+    // A split tail keeps each half's drain net over that half and refuses one net for both
+    expect(throws<LayoutError>([] {
+        CellBuilder cell("probe", 52);
+        cells::split_tail(cell, 1000, "t", "t");
+    }, "both halves"), "a split tail with one drain net for both halves is refused");
+    {
+        CellBuilder cell("probe", 52);
+        const cells::CmlTail tail = cells::split_tail(cell, 1000, "ta", "tb");
+        bool apart = true;
+        for (const Shape& s : cell.finish().cell.shapes) {
+            if (s.net == "ta") apart = apart && s.rect.x1 < tail.upper_right.activ.x0;
+            if (s.net == "tb") apart = apart && s.rect.x0 > tail.upper_left.activ.x1;
+        }
+        expect(apart, "each half of a split tail has its drain net over itself only");
+    }
 
     // Library: every cell builds on the site grid with its ports pinned
     for (const auto& entry : cells::library()) {
