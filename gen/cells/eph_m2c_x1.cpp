@@ -1,8 +1,12 @@
-// CML to CMOS: an interleaved NMOS pair with a PMOS current-mirror load turns
-// INP/INN into y, which follows INP, and two inverters square y up into Z.
-// The tail and the local VBN filter are the shared ones of the CML cells. The first
-// inverter has a narrow NMOS and a wide PMOS, so that its threshold sits in the
-// middle of y's swing and Z keeps its duty cycle.
+// CML to CMOS: two half-size NMOS pairs, each with a PMOS current-mirror load
+// and an upper half of the shared tail stack, turn INP/INN into y, which
+// follows INP, and into its complement w. The halves take their inputs in
+// swapped order, so each input drives one diode side and one output side and
+// both inputs draw the same charge. Two inverters square y up into Z, and a
+// matching inverter loads w like y. The local VBN filter is the shared one.
+#include <algorithm>
+#include <utility>
+
 #include "cells.hpp"
 #include "parts.hpp"
 
@@ -15,18 +19,56 @@ using sg13g2::Metal1;
 using sg13g2::Metal2;
 
 constexpr Nm inn_run = 2940;  // Metal2, under the VBN track
-// The pair's drains on slim straps, 0.42 um apart
+// The pairs' drains on slim straps, 0.42 um apart
 constexpr Nm x_strap = 1260;
-constexpr Nm y_strap = 1680;
+constexpr Nm out_strap = 1680;
+// Metal2 below the straps, where the y pair's tail passes under the w pair
+constexpr Nm deep_run = 380;
 constexpr Nm pmos_bottom = 3990;
 constexpr Nm pmos_gate_y = 3680;
 constexpr Nm pmos_strap = 4620;
 constexpr Nm half_pin = 130;
 
+// Slim Metal2 wire along x or along y
+void slim_wire(CellBuilder& cell, Nm x0, Nm y0, Nm x1, Nm y1, const std::string& net) {
+    cell.metal(Metal2, {std::min(x0, x1) - slim / 2, std::min(y0, y1) - slim / 2, std::max(x0, x1) + slim / 2, std::max(y0, y1) + slim / 2},
+               net);
+}
+
+// Metal1 riser from a slim strap up to a Metal2 row, so that it crosses the Metal2 runs between them
+void metal1_riser(CellBuilder& cell, Nm x, Nm y0, Nm y1, const std::string& net) {
+    cell.via1(x, y0, net, slim);
+    cell.via1(x, y1, net);
+    cell.metal(Metal1, {x - half_wire, y0 - half_wire, x + half_wire, y1 + half_wire}, net);
+}
+
+// Mirror load over one pair: the output device at output_x, the diode at diode_x.
+// The gates join on pmos_gate_y, the diode's drain rises to it, and each drain
+// has its own strap on pmos_strap.
+struct Mirror {
+    PlacedMos output;
+    PlacedMos diode;
+};
+
+Mirror mirror(CellBuilder& cell, const std::string& diode_name, const std::string& output_name, const std::string& diode_net,
+              const std::string& output_net, Nm diode_x, Nm output_x, int output_gate) {
+    const Mirror placed{cell.mos({output_name, Channel::p, output_net, diode_net, "VDD", 1350, 130, 2, output_x, pmos_bottom,
+                                  gate_centre(output_x, 130, output_gate)}),
+                        cell.mos({diode_name, Channel::p, diode_net, diode_net, "VDD", 1350, 130, 2, diode_x, pmos_bottom,
+                                  gate_centre(diode_x, 130, 0)})};
+    for (const PlacedMos* m : {&placed.output, &placed.diode})
+        for (const Rect& column : m->source_metal) to_rail(cell, column, height, "VDD");
+    cell.via1(placed.output.gate_metal.centre_x(), pmos_gate_y, diode_net);
+    cell.via1(placed.diode.gate_metal.centre_x(), pmos_gate_y, diode_net);
+    cell.strap(placed.diode, Terminal::drain, pmos_strap, diode_net);
+    riser(cell, placed.diode.drain_metal.front().centre_x(), pmos_gate_y, pmos_strap, diode_net);
+    return placed;
+}
+
 }  // namespace
 
 BuiltCell eph_m2c_x1() {
-    CellBuilder cell("eph_m2c_x1", 71);
+    CellBuilder cell("eph_m2c_x1", 79);
     cell.port("INP", Direction::input, Use::signal);
     cell.port("INN", Direction::input, Use::signal);
     cell.port("Z", Direction::output, Use::signal);
@@ -35,7 +77,7 @@ BuiltCell eph_m2c_x1() {
     cell.port("VSS", Direction::inout, Use::ground);
 
     // Inverters: y to yb, yb to Z
-    const InverterStrips first = inverter(cell, 0, "y", "yb", "1", 500, 1400);
+    const InverterStrips first = inverter(cell, 0, "y", "yb", "1", 500, 1200);
     const InverterStrips second = inverter(cell, 4 * site, "yb", "Z", "2");
     cell.metal(Metal1, first.input, "y");
     cell.metal(Metal1, first.output, "yb");
@@ -45,60 +87,88 @@ BuiltCell eph_m2c_x1() {
     cell.via1(second.input.centre_x(), inn_run, "yb");
     cell.metal(Metal2, {first.output.centre_x() - half_wire, inn_run - half_wire, second.input.centre_x() + half_wire, inn_run + half_wire}, "yb");
 
-    // Interleaved pair and the tail stack
-    const PlacedPair pair = cell.pair({"M1", "M2", "t", "x", "y", "INP", "INN", 1500, 130, 4, 4300, nmos_top - 1500});
-    const CmlTail tail = cml_tail(cell, 10750);
+    // Pairs: M1 and M2 make y from INP and INN, and M5 and M6 make w with their gates swapped
+    const PlacedPair y_pair = cell.pair({"M1", "M2", "ty", "xy", "y", "INP", "INN", 1500, 130, 2, 4300, nmos_top - 1500});
+    const PlacedPair w_pair = cell.pair({"M5", "M6", "tw", "xw", "w", "INN", "INP", 1500, 130, 2, 8900, nmos_top - 1500});
 
-    // Input pins right of the pair, x rises beyond them, y rises left of the pair
-    const Nm inp_x = metal2_track_offset + 19 * metal2_track_pitch;  // 9.36 um
-    const Nm inn_x = metal2_track_offset + 20 * metal2_track_pitch;  // 9.84 um
-    const Nm x_riser = 10350;
+    // Matching inverter on w, and the tail stack with one upper half for each pair
+    const InverterStrips matching = inverter(cell, 26 * site, "w", "wb", "3", 500, 1200);
+    cell.metal(Metal1, matching.input, "w");
+    cell.metal(Metal1, matching.output, "wb");
+    const CmlTail tail = split_tail(cell, 14590, "tw", "ty");
+
+    // Tracks of the pins, the y pair's tail drop and the risers
+    const Nm inp_x = metal2_track_offset + 16 * metal2_track_pitch;  // 7.92 um
+    const Nm inn_x = metal2_track_offset + 17 * metal2_track_pitch;  // 8.40 um
+    const Nm ty_drop = 6940;
+    const Nm xy_riser = 7440;
+    const Nm xw_riser = 11550;
     const Nm y_riser = 3785;
+    const Nm w_riser = 12100;
 
-    // Straps: the pair's sources to the tail, its drains to the mirror and the first inverter
-    cell.strap(pair.source_metal, low_strap, "t", 0, 0, slim);
-    cell.metal(Metal2, {pair.source_metal.front().centre_x(), low_strap - slim / 2, tail.upper_left.drain_metal.front().centre_x(),
-                        low_strap + slim / 2}, "t");
-    cell.strap(pair.drain_a_metal, x_strap, "x", 0, x_riser + half_wire - pair.drain_a_metal.back().x1, slim);
-    cell.strap(pair.drain_b_metal, y_strap, "y", pair.drain_b_metal.front().x0 - first.input.x0, 0, slim);
-    cell.via1(first.input.centre_x(), y_strap, "y", slim);
+    // y pair: sources down to the deep run, which reaches the right upper half of the tail
+    cell.strap(y_pair.source_metal, low_strap, "ty", 0, ty_drop + slim / 2 - y_pair.source_metal.back().x1, slim);
+    slim_wire(cell, ty_drop, deep_run, ty_drop, low_strap, "ty");
+    const Nm gap = (tail.upper_left.activ.x1 + tail.upper_right.activ.x0) / 2;
+    slim_wire(cell, ty_drop, deep_run, gap, deep_run, "ty");
+    slim_wire(cell, gap, deep_run, gap, low_strap, "ty");
+    slim_wire(cell, gap, low_strap, tail.upper_right.drain_metal.front().centre_x(), low_strap, "ty");
+
+    // w pair: sources along the low strap to the left upper half
+    cell.strap(w_pair.source_metal, low_strap, "tw", 0, 0, slim);
+    slim_wire(cell, w_pair.source_metal.front().centre_x(), low_strap, tail.upper_left.drain_metal.front().centre_x(), low_strap, "tw");
+
+    // Drains: diode sides to their risers, y left to the first inverter, w right to the matching one
+    cell.strap(y_pair.drain_a_metal, x_strap, "xy", 0, xy_riser - y_pair.drain_a_metal.back().x1, slim);
+    cell.strap(y_pair.drain_b_metal, out_strap, "y", y_pair.drain_b_metal.front().x0 - first.input.x0, 0, slim);
+    cell.strap(w_pair.drain_a_metal, x_strap, "xw", 0, xw_riser - w_pair.drain_a_metal.back().x1, slim);
+    cell.strap(w_pair.drain_b_metal, out_strap, "w", 0, matching.input.x1 - w_pair.drain_b_metal.back().x1, slim);
     // Metal1 from the gate pad up to this via's pad, both wider than the strip, leaves no notch between them
-    cell.metal(Metal1, {first.input.centre_x() - half_wire, first.input.y0, first.input.centre_x() + half_wire, y_strap}, "y");
+    for (const auto& [strip, net] : {std::pair{first.input, "y"}, std::pair{matching.input, "w"}}) {
+        cell.via1(strip.centre_x(), out_strap, net, slim);
+        cell.metal(Metal1, {strip.centre_x() - half_wire, strip.y0, strip.centre_x() + half_wire, out_strap}, net);
+    }
 
     // Gates: INP on the contact row, INN one track up
-    for (const Rect& pad : pair.gate_a_metal) cell.via1(pad.centre_x(), gate_y, "INP");
-    cell.metal(Metal2, {pair.gate_a_metal.front().centre_x() - half_wire, gate_y - half_wire, inp_x + half_wire, gate_y + half_wire}, "INP");
-    for (const Rect& pad : pair.gate_b_metal) {
+    const std::vector<Rect> inp_pads{y_pair.gate_a_metal.front(), w_pair.gate_b_metal.front()};
+    const std::vector<Rect> inn_pads{y_pair.gate_b_metal.front(), w_pair.gate_a_metal.front()};
+    for (const Rect& pad : inp_pads) cell.via1(pad.centre_x(), gate_y, "INP");
+    cell.metal(Metal2, {inp_pads.front().centre_x() - half_wire, gate_y - half_wire, inp_pads.back().centre_x() + half_wire, gate_y + half_wire},
+               "INP");
+    for (const Rect& pad : inn_pads) {
         cell.metal(Metal1, {pad.x0, pad.y0, pad.x1, inn_run + half_wire}, "INN");
         cell.via1(pad.centre_x(), inn_run, "INN");
     }
-    cell.metal(Metal2, {pair.gate_b_metal.front().centre_x() - half_wire, inn_run - half_wire, inn_x + half_wire, inn_run + half_wire}, "INN");
+    cell.metal(Metal2, {inn_pads.front().centre_x() - half_wire, inn_run - half_wire, inn_pads.back().centre_x() + half_wire, inn_run + half_wire},
+               "INN");
     cell.pin("INP", {inp_x - half_pin, 1400, inp_x + half_pin, 3800});
     cell.pin("INN", {inn_x - half_pin, 1400, inn_x + half_pin, 3800});
     cell.via1(inp_x, gate_y, "INP");
     cell.via1(inn_x, inn_run, "INN");
 
-    // PMOS mirror over the pair: M3 is the diode on x, M4 drives y
-    const PlacedMos m4 = cell.mos({"M4", Channel::p, "y", "x", "VDD", 1350, 130, 4, 4300, pmos_bottom, gate_centre(4300, 130, 3)});
-    const PlacedMos m3 = cell.mos({"M3", Channel::p, "x", "x", "VDD", 1350, 130, 4, 7440, pmos_bottom, gate_centre(7440, 130, 0)});
-    for (const PlacedMos* m : {&m4, &m3})
-        for (const Rect& column : m->source_metal) to_rail(cell, column, height, "VDD");
-    cell.strap(m4, Terminal::drain, pmos_strap, "y", m4.drain_metal.front().x0 - y_riser + half_wire);
-    cell.strap(m3, Terminal::drain, pmos_strap, "x");
-    cell.via1(m4.gate_metal.centre_x(), pmos_gate_y, "x");
-    cell.via1(m3.gate_metal.centre_x(), pmos_gate_y, "x");
-    cell.metal(Metal2, {m4.gate_metal.centre_x() - half_wire, pmos_gate_y - half_wire, x_riser + half_wire, pmos_gate_y + half_wire}, "x");
-    const Nm diode = m3.drain_metal.front().centre_x();
-    riser(cell, diode, pmos_gate_y, pmos_strap, "x");
-    riser(cell, x_riser, x_strap + half_wire - slim / 2, pmos_gate_y, "x");
-    riser(cell, y_riser, y_strap, pmos_strap, "y");
+    // Mirrors over the pairs: M3 and M7 are the diodes, M4 drives y and M8 drives w
+    const Mirror y_load = mirror(cell, "M3", "M4", "xy", "y", 5900, 4300, 1);
+    const Mirror w_load = mirror(cell, "M7", "M8", "xw", "w", 8900, 10500, 0);
+    cell.strap(y_load.output, Terminal::drain, pmos_strap, "y", y_load.output.drain_metal.front().x0 - y_riser + half_wire);
+    cell.strap(w_load.output, Terminal::drain, pmos_strap, "w", 0, w_riser + half_wire - w_load.output.drain_metal.back().x1);
+    cell.metal(Metal2, {y_load.output.gate_metal.centre_x() - half_wire, pmos_gate_y - half_wire, xy_riser + half_wire, pmos_gate_y + half_wire},
+               "xy");
+    cell.metal(Metal2, {w_load.diode.gate_metal.centre_x() - half_wire, pmos_gate_y - half_wire, xw_riser + half_wire, pmos_gate_y + half_wire},
+               "xw");
+
+    // Diode sides rise in Metal1 across the input runs, the outputs in Metal2 outside them
+    metal1_riser(cell, xy_riser, x_strap, pmos_gate_y, "xy");
+    metal1_riser(cell, xw_riser, x_strap, pmos_gate_y, "xw");
+    riser(cell, y_riser, out_strap, pmos_strap, "y");
+    riser(cell, w_riser, out_strap, pmos_strap, "w");
 
     // Filter resistors in one row over the stack
-    vbn_filter(cell, 11780);
+    vbn_filter(cell, tail.upper_left.activ.x0 + 1030);
 
     // Contacts on the inner ring sides, clear of the pins and risers
-    for (Nm x : {3785, 15530, 20710, 27090}) cell.tie_contact(x, Channel::n);
-    for (Nm x : {3785, 10900, 16700, 22500, 28500}) cell.tie_contact(x, Channel::p);
+    const Nm stack = tail.upper_left.activ.x0;
+    for (Nm x : {Nm{3785}, Nm{12300}, stack + 4780, stack + 9960, stack + 16340}) cell.tie_contact(x, Channel::n);
+    for (Nm x : {Nm{3785}, Nm{12300}, stack + 150, stack + 5950, stack + 11750, stack + 17750}) cell.tie_contact(x, Channel::p);
     return cell.finish();
 }
 
