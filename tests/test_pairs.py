@@ -60,7 +60,21 @@ def test_cdl_pairs(tmp_path):
 def test_a_pair_missing_from_the_gds_fails(monkeypatch):
     monkeypatch.setattr(pairs, "gds_fingers", lambda path: cases.separate())
     found, faults = pairs.check_cell("eph_m2c_x1")
-    assert found is None and faults == ["rule 2: the GDS holds 0 pairs and the CDL names 1"]
+    assert found is None and faults == ["rule 2: the GDS holds 0 pairs and the CDL names 2"]
+    monkeypatch.setattr(pairs, "gds_fingers", lambda path: cases.interleaved())
+    found, faults = pairs.check_cell("eph_m2c_x1")
+    assert faults == ["rule 2: the GDS holds 1 pairs and the CDL names 2"]
+
+
+def test_swapped_halves_are_two_pairs():
+    found = pairs.find_pairs(cases.swapped_halves())
+    assert found == [("t", ("INP", "x"), ("INN", "y")), ("u", ("INN", "v"), ("INP", "w"))]
+
+
+def test_swapped_halves_on_one_tail_are_no_pair():
+    # Each gate net then drives two drain nets, so eph_m2c_x1 gives each half a tail of its own
+    fingers = cases.interleaved() + cases.interleaved(gate_a="INN", gate_b="INP", drains=("v", "w"), start=8.0)
+    assert pairs.find_pairs(fingers) == []
 
 
 def test_missing_or_garbled_gds_fails(tmp_path):
@@ -81,6 +95,6 @@ def test_built_cells_meet_rule_two():
 def test_the_check_fails_a_cell_just_past_the_limit_and_passes_one_on_it(monkeypatch):
     limit = pairs.limit_um()
     for gap, failing in ((limit + 0.005, True), (limit, False)):
-        monkeypatch.setattr(pairs, "gds_fingers", lambda path, gap=gap: cases.interleaved((("b", 0.5), ("a", 0.5), ("b", gap), ("a", 0))))
+        monkeypatch.setattr(pairs, "gds_fingers", lambda path, gap=gap: cases.swapped_halves((("b", 0.5), ("a", 0.5), ("b", gap), ("a", 0))))
         found, faults = pairs.check_cell("eph_m2c_x1")
         assert bool(faults) == failing and found == pytest.approx(gap)

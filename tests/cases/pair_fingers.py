@@ -7,22 +7,27 @@ def box(x0, x1, y0=0.0, y1=1.5):
     return ((x0, y0), (x1, y0), (x1, y1), (x0, y1))
 
 
-def interleaved(sequence=(("a", 0.64), ("b", 0.0)), gate_a="INP", gate_b="INN"):
-    """A pair whose drain stripes, each 0.38 um wide between its two fingers, lie in the given order.
+def interleaved(sequence=(("a", 0.64), ("b", 0.0)), gate_a="INP", gate_b="INN", shared="t", drains=("x", "y"), start=0.0):
+    """A pair whose drain stripes, each 0.38 um wide between its two fingers, lie in the given order from start.
 
     Each entry names the device, a or b, and the edge-to-edge gap to the next stripe."""
-    fingers, x = [], 0.0
+    fingers, x = [], start
     stripes = []
     for device, gap in sequence:
-        net, gate = ("x", gate_a) if device == "a" else ("y", gate_b)
+        net, gate = (drains[0], gate_a) if device == "a" else (drains[1], gate_b)
         stripes.append((net, gate, box(x, x + 0.38)))
         x += 0.38 + gap
     for net, gate, piece in stripes:
         left = box(piece[0][0] - 0.51, piece[0][0] - 0.13)
         right = box(piece[1][0] + 0.13, piece[1][0] + 0.51)
-        fingers.append(Finger("n", gate, ("t", net), (left, piece)))
-        fingers.append(Finger("n", gate, (net, "t"), (piece, right)))
+        fingers.append(Finger("n", gate, (shared, net), (left, piece)))
+        fingers.append(Finger("n", gate, (net, shared), (piece, right)))
     return fingers
+
+
+def swapped_halves(sequence=(("a", 0.64), ("b", 0.0))):
+    """Two half pairs with their inputs swapped, as in eph_m2c_x1: the first in the given order, the second as drawn."""
+    return interleaved(sequence) + interleaved(gate_a="INN", gate_b="INP", shared="u", drains=("v", "w"), start=8.0)
 
 
 def separate(gate_a="INP", gate_b="INN"):
