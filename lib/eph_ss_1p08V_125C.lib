@@ -361,15 +361,15 @@ library (eph_ss_1p08V_125C) {
     }
   }
   cell (eph_m2c_x1) {
-    area : 200.39;
-    cell_leakage_power : 1.70215e+08;
+    area : 222.97;
+    cell_leakage_power : 1.7038e+08;
     leakage_power () {
       when : "!INP&INN";
-      value : 1.66654e+08;
+      value : 1.7038e+08;
     }
     leakage_power () {
       when : "INP&!INN";
-      value : 1.73776e+08;
+      value : 1.7038e+08;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -389,18 +389,18 @@ library (eph_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00896885;
-      rise_capacitance : 0.0089731;
-      fall_capacitance : 0.0089646;
+      capacitance : 0.0172675;
+      rise_capacitance : 0.0172564;
+      fall_capacitance : 0.0172787;
       max_transition : 1;
     }
     pin (INN) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0239106;
-      rise_capacitance : 0.0239076;
-      fall_capacitance : 0.0239136;
+      capacitance : 0.0171134;
+      rise_capacitance : 0.0171034;
+      fall_capacitance : 0.0171234;
       max_transition : 1;
     }
     pin (Z) {
@@ -417,44 +417,44 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.217628, 0.238334, 0.276006, 0.355024, 0.52815", \
-            "0.225714, 0.24642, 0.28408, 0.363091, 0.536222", \
-            "0.262627, 0.28338, 0.321016, 0.399997, 0.573158", \
-            "0.36424, 0.385631, 0.423404, 0.502316, 0.675507", \
-            "0.556597, 0.583067, 0.624107, 0.703427, 0.876447" \
+            "0.242124, 0.263646, 0.301732, 0.380796, 0.553861", \
+            "0.248833, 0.270369, 0.308453, 0.387513, 0.560578", \
+            "0.283448, 0.305023, 0.343098, 0.422129, 0.595212", \
+            "0.384796, 0.406978, 0.445218, 0.524179, 0.697277", \
+            "0.582747, 0.610487, 0.652617, 0.732137, 0.904977" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.035395, 0.053171, 0.098109, 0.206756, 0.453153", \
-            "0.035455, 0.053208, 0.098127, 0.206758, 0.453153", \
-            "0.035646, 0.053358, 0.098191, 0.206768, 0.453149", \
-            "0.038872, 0.055553, 0.099124, 0.206973, 0.453162", \
-            "0.05426, 0.06954, 0.10762, 0.21026, 0.45417" \
+            "0.038391, 0.055676, 0.099483, 0.207253, 0.453262", \
+            "0.038455, 0.055698, 0.099498, 0.207258, 0.453262", \
+            "0.038654, 0.05587, 0.099572, 0.207273, 0.453266", \
+            "0.041435, 0.057856, 0.100487, 0.207489, 0.453293", \
+            "0.05807, 0.07339, 0.11028, 0.21124, 0.45436" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.203783, 0.22356, 0.257569, 0.325374, 0.472582", \
-            "0.206913, 0.226702, 0.260714, 0.328511, 0.475715", \
-            "0.222801, 0.242618, 0.276632, 0.344439, 0.491668", \
-            "0.249723, 0.271428, 0.306744, 0.37495, 0.522035", \
-            "0.243607, 0.269447, 0.308597, 0.378237, 0.525567" \
+            "0.229102, 0.25022, 0.285426, 0.353768, 0.501053", \
+            "0.232296, 0.253422, 0.288631, 0.356969, 0.504254", \
+            "0.248405, 0.269566, 0.304778, 0.373119, 0.520419", \
+            "0.280958, 0.303858, 0.340317, 0.408986, 0.556142", \
+            "0.286587, 0.314007, 0.354917, 0.425597, 0.572977" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.034037, 0.04877, 0.08368, 0.168663, 0.364432", \
-            "0.034078, 0.048794, 0.083694, 0.168665, 0.364431", \
-            "0.034415, 0.049047, 0.083799, 0.168686, 0.364431", \
-            "0.040969, 0.054855, 0.087488, 0.170075, 0.364657", \
-            "0.0539, 0.06787, 0.09763, 0.17542, 0.36728" \
+            "0.038214, 0.052953, 0.08703, 0.170726, 0.365789", \
+            "0.03825, 0.052992, 0.087047, 0.170729, 0.36579", \
+            "0.038516, 0.053201, 0.087142, 0.170754, 0.365793", \
+            "0.044681, 0.058666, 0.090678, 0.172018, 0.365956", \
+            "0.05879, 0.07314, 0.10256, 0.17856, 0.36889" \
           );
         }
       }
@@ -464,22 +464,22 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.0168142, 0.0179605, 0.0203425, 0.0248295, 0.0323499", \
-            "0.0169602, 0.0181018, 0.02047, 0.0249244, 0.0323996", \
-            "0.0175963, 0.0187162, 0.0210276, 0.0253724, 0.0327175", \
-            "0.0194207, 0.0204478, 0.022591, 0.0266556, 0.0337067", \
-            "0.0236687, 0.0244841, 0.0262486, 0.0297302, 0.0362254" \
+            "0.00840802, 0.00846229, 0.00851045, 0.00849984, 0.00844771", \
+            "0.00842277, 0.00847405, 0.00851644, 0.00850236, 0.00844686", \
+            "0.00875178, 0.00878332, 0.00879528, 0.00873604, 0.00864556", \
+            "0.010155, 0.0101134, 0.010007, 0.00979888, 0.0095998", \
+            "0.0138969, 0.0136965, 0.0133453, 0.0128308, 0.0124114" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.00329112, -0.00422654, -0.00635933, -0.0106996, -0.0181951", \
-            "-0.00339076, -0.00432815, -0.00645904, -0.0107809, -0.0182409", \
-            "-0.0033894, -0.00434593, -0.00649271, -0.0107981, -0.0182093", \
-            "-0.00265877, -0.0036916, -0.00591245, -0.0102352, -0.0175829", \
-            "-0.000405094, -0.0015496, -0.00389477, -0.00825732, -0.0155059" \
+            "0.00817033, 0.00823965, 0.00829184, 0.00824406, 0.00814005", \
+            "0.008192, 0.00825775, 0.00830585, 0.00825277, 0.00814578", \
+            "0.00852514, 0.00856925, 0.00858569, 0.0084935, 0.0083525", \
+            "0.00992891, 0.00989057, 0.00978944, 0.00956182, 0.00932123", \
+            "0.0136334, 0.0134312, 0.0130837, 0.0125669, 0.0121258" \
           );
         }
       }
@@ -491,44 +491,44 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.217628, 0.238334, 0.276006, 0.355024, 0.52815", \
-            "0.225714, 0.24642, 0.28408, 0.363091, 0.536222", \
-            "0.262627, 0.28338, 0.321016, 0.399997, 0.573158", \
-            "0.36424, 0.385631, 0.423404, 0.502316, 0.675507", \
-            "0.556597, 0.583067, 0.624107, 0.703427, 0.876447" \
+            "0.242124, 0.263646, 0.301732, 0.380796, 0.553861", \
+            "0.248833, 0.270369, 0.308453, 0.387513, 0.560578", \
+            "0.283448, 0.305023, 0.343098, 0.422129, 0.595212", \
+            "0.384796, 0.406978, 0.445218, 0.524179, 0.697277", \
+            "0.582747, 0.610487, 0.652617, 0.732137, 0.904977" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.035395, 0.053171, 0.098109, 0.206756, 0.453153", \
-            "0.035455, 0.053208, 0.098127, 0.206758, 0.453153", \
-            "0.035646, 0.053358, 0.098191, 0.206768, 0.453149", \
-            "0.038872, 0.055553, 0.099124, 0.206973, 0.453162", \
-            "0.05426, 0.06954, 0.10762, 0.21026, 0.45417" \
+            "0.038391, 0.055676, 0.099483, 0.207253, 0.453262", \
+            "0.038455, 0.055698, 0.099498, 0.207258, 0.453262", \
+            "0.038654, 0.05587, 0.099572, 0.207273, 0.453266", \
+            "0.041435, 0.057856, 0.100487, 0.207489, 0.453293", \
+            "0.05807, 0.07339, 0.11028, 0.21124, 0.45436" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.203783, 0.22356, 0.257569, 0.325374, 0.472582", \
-            "0.206913, 0.226702, 0.260714, 0.328511, 0.475715", \
-            "0.222801, 0.242618, 0.276632, 0.344439, 0.491668", \
-            "0.249723, 0.271428, 0.306744, 0.37495, 0.522035", \
-            "0.243607, 0.269447, 0.308597, 0.378237, 0.525567" \
+            "0.229102, 0.25022, 0.285426, 0.353768, 0.501053", \
+            "0.232296, 0.253422, 0.288631, 0.356969, 0.504254", \
+            "0.248405, 0.269566, 0.304778, 0.373119, 0.520419", \
+            "0.280958, 0.303858, 0.340317, 0.408986, 0.556142", \
+            "0.286587, 0.314007, 0.354917, 0.425597, 0.572977" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.034037, 0.04877, 0.08368, 0.168663, 0.364432", \
-            "0.034078, 0.048794, 0.083694, 0.168665, 0.364431", \
-            "0.034415, 0.049047, 0.083799, 0.168686, 0.364431", \
-            "0.040969, 0.054855, 0.087488, 0.170075, 0.364657", \
-            "0.0539, 0.06787, 0.09763, 0.17542, 0.36728" \
+            "0.038214, 0.052953, 0.08703, 0.170726, 0.365789", \
+            "0.03825, 0.052992, 0.087047, 0.170729, 0.36579", \
+            "0.038516, 0.053201, 0.087142, 0.170754, 0.365793", \
+            "0.044681, 0.058666, 0.090678, 0.172018, 0.365956", \
+            "0.05879, 0.07314, 0.10256, 0.17856, 0.36889" \
           );
         }
       }
@@ -538,22 +538,22 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.0168142, 0.0179605, 0.0203425, 0.0248295, 0.0323499", \
-            "0.0169602, 0.0181018, 0.02047, 0.0249244, 0.0323996", \
-            "0.0175963, 0.0187162, 0.0210276, 0.0253724, 0.0327175", \
-            "0.0194207, 0.0204478, 0.022591, 0.0266556, 0.0337067", \
-            "0.0236687, 0.0244841, 0.0262486, 0.0297302, 0.0362254" \
+            "0.00840802, 0.00846229, 0.00851045, 0.00849984, 0.00844771", \
+            "0.00842277, 0.00847405, 0.00851644, 0.00850236, 0.00844686", \
+            "0.00875178, 0.00878332, 0.00879528, 0.00873604, 0.00864556", \
+            "0.010155, 0.0101134, 0.010007, 0.00979888, 0.0095998", \
+            "0.0138969, 0.0136965, 0.0133453, 0.0128308, 0.0124114" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.00329112, -0.00422654, -0.00635933, -0.0106996, -0.0181951", \
-            "-0.00339076, -0.00432815, -0.00645904, -0.0107809, -0.0182409", \
-            "-0.0033894, -0.00434593, -0.00649271, -0.0107981, -0.0182093", \
-            "-0.00265877, -0.0036916, -0.00591245, -0.0102352, -0.0175829", \
-            "-0.000405094, -0.0015496, -0.00389477, -0.00825732, -0.0155059" \
+            "0.00817033, 0.00823965, 0.00829184, 0.00824406, 0.00814005", \
+            "0.008192, 0.00825775, 0.00830585, 0.00825277, 0.00814578", \
+            "0.00852514, 0.00856925, 0.00858569, 0.0084935, 0.0083525", \
+            "0.00992891, 0.00989057, 0.00978944, 0.00956182, 0.00932123", \
+            "0.0136334, 0.0134312, 0.0130837, 0.0125669, 0.0121258" \
           );
         }
       }

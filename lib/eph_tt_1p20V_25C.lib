@@ -361,15 +361,15 @@ library (eph_tt_1p20V_25C) {
     }
   }
   cell (eph_m2c_x1) {
-    area : 200.39;
-    cell_leakage_power : 2.44996e+08;
+    area : 222.97;
+    cell_leakage_power : 2.4523e+08;
     leakage_power () {
       when : "!INP&INN";
-      value : 2.41848e+08;
+      value : 2.4523e+08;
     }
     leakage_power () {
       when : "INP&!INN";
-      value : 2.48145e+08;
+      value : 2.4523e+08;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -389,18 +389,18 @@ library (eph_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00918383;
-      rise_capacitance : 0.00918715;
-      fall_capacitance : 0.0091805;
+      capacitance : 0.0181693;
+      rise_capacitance : 0.0181594;
+      fall_capacitance : 0.0181792;
       max_transition : 1;
     }
     pin (INN) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.025495;
-      rise_capacitance : 0.025489;
-      fall_capacitance : 0.025501;
+      capacitance : 0.0180529;
+      rise_capacitance : 0.0180437;
+      fall_capacitance : 0.0180621;
       max_transition : 1;
     }
     pin (Z) {
@@ -417,44 +417,44 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.13519, 0.148326, 0.172301, 0.222744, 0.333249", \
-            "0.144627, 0.157776, 0.181748, 0.232183, 0.342694", \
-            "0.180246, 0.193549, 0.217528, 0.267927, 0.378464", \
-            "0.255597, 0.27089, 0.295904, 0.346398, 0.45681", \
-            "0.378477, 0.398067, 0.426957, 0.478167, 0.588467" \
+            "0.150989, 0.164768, 0.189069, 0.239571, 0.350044", \
+            "0.159207, 0.173012, 0.197317, 0.247809, 0.358285", \
+            "0.193585, 0.207528, 0.231856, 0.282314, 0.392803", \
+            "0.271349, 0.287433, 0.313005, 0.363551, 0.473893", \
+            "0.397787, 0.418517, 0.448767, 0.500497, 0.610707" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.022224, 0.033673, 0.062722, 0.133044, 0.292433", \
-            "0.02237, 0.03379, 0.062751, 0.133053, 0.292435", \
-            "0.02309, 0.034314, 0.062995, 0.133109, 0.29244", \
-            "0.029661, 0.039909, 0.066, 0.134141, 0.292674", \
-            "0.0419, 0.05268, 0.07533, 0.13805, 0.2942" \
+            "0.024438, 0.035519, 0.063753, 0.133445, 0.292528", \
+            "0.02454, 0.035616, 0.063793, 0.133457, 0.29253", \
+            "0.0252, 0.036103, 0.064048, 0.133517, 0.292539", \
+            "0.032032, 0.04213, 0.067457, 0.134663, 0.29281", \
+            "0.04513, 0.05632, 0.07843, 0.13945, 0.29451" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.154402, 0.167765, 0.189472, 0.230649, 0.318845", \
-            "0.15877, 0.172139, 0.193856, 0.235031, 0.323226", \
-            "0.177399, 0.190872, 0.212645, 0.253831, 0.342033", \
-            "0.204801, 0.220386, 0.244141, 0.286174, 0.374437", \
-            "0.211987, 0.231017, 0.258937, 0.303717, 0.392757" \
+            "0.175813, 0.190201, 0.212966, 0.254719, 0.343002", \
+            "0.179813, 0.194221, 0.216994, 0.25875, 0.347033", \
+            "0.198502, 0.212987, 0.235812, 0.277577, 0.365861", \
+            "0.232415, 0.248922, 0.273729, 0.316428, 0.404719", \
+            "0.251617, 0.271797, 0.301277, 0.347437, 0.436787" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.024214, 0.033232, 0.053417, 0.103287, 0.220656", \
-            "0.024275, 0.03327, 0.053434, 0.10329, 0.220658", \
-            "0.024838, 0.033732, 0.053663, 0.103353, 0.220657", \
-            "0.031331, 0.040288, 0.058796, 0.105924, 0.221422", \
-            "0.04195, 0.05195, 0.06976, 0.11305, 0.2254" \
+            "0.027371, 0.036531, 0.056288, 0.105101, 0.221712", \
+            "0.027404, 0.036583, 0.056319, 0.10511, 0.221714", \
+            "0.027794, 0.036906, 0.056518, 0.105183, 0.221721", \
+            "0.034193, 0.043385, 0.061719, 0.107855, 0.222432", \
+            "0.04575, 0.05616, 0.07422, 0.11643, 0.22703" \
           );
         }
       }
@@ -464,22 +464,22 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.020299, 0.0216382, 0.0243895, 0.0293313, 0.0368041", \
-            "0.0205369, 0.0218677, 0.0245902, 0.0294773, 0.0368817", \
-            "0.0215307, 0.0228142, 0.0254376, 0.0301555, 0.0373839", \
-            "0.0242597, 0.0253809, 0.0277376, 0.032028, 0.0388317", \
-            "0.0304552, 0.031246, 0.0330302, 0.0364674, 0.0425037" \
+            "0.0101589, 0.010206, 0.0102604, 0.0102633, 0.0102286", \
+            "0.010215, 0.0102564, 0.0102999, 0.0102884, 0.010249", \
+            "0.0109074, 0.0109105, 0.0108904, 0.0108029, 0.0107125", \
+            "0.0135019, 0.0133651, 0.0131466, 0.0128172, 0.0125546", \
+            "0.0200965, 0.0197065, 0.0191116, 0.018319, 0.0177362" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.00426413, -0.00543579, -0.00797557, -0.0128415, -0.0203307", \
-            "-0.00438999, -0.00556411, -0.00810186, -0.0129387, -0.0203802", \
-            "-0.00432341, -0.0055337, -0.00810215, -0.0129211, -0.0202925", \
-            "-0.00322538, -0.00455928, -0.00725982, -0.0121238, -0.0194109", \
-            "-1.392e-06, -0.00152266, -0.0044128, -0.009338, -0.0164835" \
+            "0.00975416, 0.00978999, 0.00983507, 0.00978871, 0.0096908", \
+            "0.00984251, 0.00987497, 0.00991284, 0.00985462, 0.00974883", \
+            "0.0105694, 0.010569, 0.0105527, 0.0104292, 0.0102739", \
+            "0.013176, 0.0130345, 0.0128242, 0.0124808, 0.0121708", \
+            "0.0197689, 0.0193534, 0.0187593, 0.0179732, 0.0173822" \
           );
         }
       }
@@ -491,44 +491,44 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.13519, 0.148326, 0.172301, 0.222744, 0.333249", \
-            "0.144627, 0.157776, 0.181748, 0.232183, 0.342694", \
-            "0.180246, 0.193549, 0.217528, 0.267927, 0.378464", \
-            "0.255597, 0.27089, 0.295904, 0.346398, 0.45681", \
-            "0.378477, 0.398067, 0.426957, 0.478167, 0.588467" \
+            "0.150989, 0.164768, 0.189069, 0.239571, 0.350044", \
+            "0.159207, 0.173012, 0.197317, 0.247809, 0.358285", \
+            "0.193585, 0.207528, 0.231856, 0.282314, 0.392803", \
+            "0.271349, 0.287433, 0.313005, 0.363551, 0.473893", \
+            "0.397787, 0.418517, 0.448767, 0.500497, 0.610707" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.022224, 0.033673, 0.062722, 0.133044, 0.292433", \
-            "0.02237, 0.03379, 0.062751, 0.133053, 0.292435", \
-            "0.02309, 0.034314, 0.062995, 0.133109, 0.29244", \
-            "0.029661, 0.039909, 0.066, 0.134141, 0.292674", \
-            "0.0419, 0.05268, 0.07533, 0.13805, 0.2942" \
+            "0.024438, 0.035519, 0.063753, 0.133445, 0.292528", \
+            "0.02454, 0.035616, 0.063793, 0.133457, 0.29253", \
+            "0.0252, 0.036103, 0.064048, 0.133517, 0.292539", \
+            "0.032032, 0.04213, 0.067457, 0.134663, 0.29281", \
+            "0.04513, 0.05632, 0.07843, 0.13945, 0.29451" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.154402, 0.167765, 0.189472, 0.230649, 0.318845", \
-            "0.15877, 0.172139, 0.193856, 0.235031, 0.323226", \
-            "0.177399, 0.190872, 0.212645, 0.253831, 0.342033", \
-            "0.204801, 0.220386, 0.244141, 0.286174, 0.374437", \
-            "0.211987, 0.231017, 0.258937, 0.303717, 0.392757" \
+            "0.175813, 0.190201, 0.212966, 0.254719, 0.343002", \
+            "0.179813, 0.194221, 0.216994, 0.25875, 0.347033", \
+            "0.198502, 0.212987, 0.235812, 0.277577, 0.365861", \
+            "0.232415, 0.248922, 0.273729, 0.316428, 0.404719", \
+            "0.251617, 0.271797, 0.301277, 0.347437, 0.436787" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.024214, 0.033232, 0.053417, 0.103287, 0.220656", \
-            "0.024275, 0.03327, 0.053434, 0.10329, 0.220658", \
-            "0.024838, 0.033732, 0.053663, 0.103353, 0.220657", \
-            "0.031331, 0.040288, 0.058796, 0.105924, 0.221422", \
-            "0.04195, 0.05195, 0.06976, 0.11305, 0.2254" \
+            "0.027371, 0.036531, 0.056288, 0.105101, 0.221712", \
+            "0.027404, 0.036583, 0.056319, 0.10511, 0.221714", \
+            "0.027794, 0.036906, 0.056518, 0.105183, 0.221721", \
+            "0.034193, 0.043385, 0.061719, 0.107855, 0.222432", \
+            "0.04575, 0.05616, 0.07422, 0.11643, 0.22703" \
           );
         }
       }
@@ -538,22 +538,22 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.020299, 0.0216382, 0.0243895, 0.0293313, 0.0368041", \
-            "0.0205369, 0.0218677, 0.0245902, 0.0294773, 0.0368817", \
-            "0.0215307, 0.0228142, 0.0254376, 0.0301555, 0.0373839", \
-            "0.0242597, 0.0253809, 0.0277376, 0.032028, 0.0388317", \
-            "0.0304552, 0.031246, 0.0330302, 0.0364674, 0.0425037" \
+            "0.0101589, 0.010206, 0.0102604, 0.0102633, 0.0102286", \
+            "0.010215, 0.0102564, 0.0102999, 0.0102884, 0.010249", \
+            "0.0109074, 0.0109105, 0.0108904, 0.0108029, 0.0107125", \
+            "0.0135019, 0.0133651, 0.0131466, 0.0128172, 0.0125546", \
+            "0.0200965, 0.0197065, 0.0191116, 0.018319, 0.0177362" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.00426413, -0.00543579, -0.00797557, -0.0128415, -0.0203307", \
-            "-0.00438999, -0.00556411, -0.00810186, -0.0129387, -0.0203802", \
-            "-0.00432341, -0.0055337, -0.00810215, -0.0129211, -0.0202925", \
-            "-0.00322538, -0.00455928, -0.00725982, -0.0121238, -0.0194109", \
-            "-1.392e-06, -0.00152266, -0.0044128, -0.009338, -0.0164835" \
+            "0.00975416, 0.00978999, 0.00983507, 0.00978871, 0.0096908", \
+            "0.00984251, 0.00987497, 0.00991284, 0.00985462, 0.00974883", \
+            "0.0105694, 0.010569, 0.0105527, 0.0104292, 0.0102739", \
+            "0.013176, 0.0130345, 0.0128242, 0.0124808, 0.0121708", \
+            "0.0197689, 0.0193534, 0.0187593, 0.0179732, 0.0173822" \
           );
         }
       }

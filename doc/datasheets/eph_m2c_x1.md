@@ -10,14 +10,14 @@ Timing, capacitance and leakage come from the committed Liberty of each corner, 
 
 | Width | Height | Sites | Area |
 |---|---|---|---|
-| 34.08 um | 5.88 um | 71 | 200.4 um2 |
+| 37.92 um | 5.88 um | 79 | 223 um2 |
 
 ## Pins
 
 | Pin | Direction | Use | Capacitance at tt | Capacitance at ss |
 |---|---|---|---|---|
-| INP | input | signal | 9.18 fF | 8.97 fF |
-| INN | input | signal | 25.5 fF | 23.9 fF |
+| INP | input | signal | 18.2 fF | 17.3 fF |
+| INN | input | signal | 18.1 fF | 17.1 fF |
 | Z | output | signal |  |  |
 | VBN | input | signal |  |  |
 | VDD | inout | power |  |  |
@@ -29,10 +29,14 @@ Function: `Z = INP`.
 
 | Device | Model | W | L | Fingers |
 |---|---|---|---|---|
-| M1 | sg13_lv_nmos | 6u | 0.13u | 4 |
-| M2 | sg13_lv_nmos | 6u | 0.13u | 4 |
-| M3 | sg13_lv_pmos | 5.4u | 0.13u | 4 |
-| M4 | sg13_lv_pmos | 5.4u | 0.13u | 4 |
+| M1 | sg13_lv_nmos | 3u | 0.13u | 2 |
+| M2 | sg13_lv_nmos | 3u | 0.13u | 2 |
+| M3 | sg13_lv_pmos | 2.7u | 0.13u | 2 |
+| M4 | sg13_lv_pmos | 2.7u | 0.13u | 2 |
+| M5 | sg13_lv_nmos | 3u | 0.13u | 2 |
+| M6 | sg13_lv_nmos | 3u | 0.13u | 2 |
+| M7 | sg13_lv_pmos | 2.7u | 0.13u | 2 |
+| M8 | sg13_lv_pmos | 2.7u | 0.13u | 2 |
 | MT1 | sg13_lv_nmos | 12u | 0.13u | 8 |
 | MT2 | sg13_lv_nmos | 12u | 0.13u | 8 |
 | MS | sg13_lv_nmos | 8.1u | 0.5u | 6 |
@@ -42,9 +46,11 @@ Function: `Z = INP`.
 | XRF4 | rppd | 0.5u | 2.6u | 1 |
 | MCF | sg13_lv_nmos | 6u | 1u | 4 |
 | MN1 | sg13_lv_nmos | 0.5u | 0.13u | 1 |
-| MP1 | sg13_lv_pmos | 1.4u | 0.13u | 1 |
+| MP1 | sg13_lv_pmos | 1.2u | 0.13u | 1 |
 | MN2 | sg13_lv_nmos | 0.74u | 0.13u | 1 |
 | MP2 | sg13_lv_pmos | 1.12u | 0.13u | 1 |
+| MN3 | sg13_lv_nmos | 0.5u | 0.13u | 1 |
+| MP3 | sg13_lv_pmos | 1.2u | 0.13u | 1 |
 
 ## Timing
 
@@ -52,29 +58,29 @@ Delays and output transitions at 0.05 ns input slew, in ps.
 
 | Corner | Arc | Table | 4 fF | 12 fF | 30 fF |
 |---|---|---|---|---|---|
-| tt | INP to Z | cell_rise | 157.8 | 181.7 | 232.2 |
-| tt | INP to Z | cell_fall | 172.1 | 193.9 | 235.0 |
-| tt | INP to Z | rise_transition | 33.8 | 62.8 | 133.1 |
-| tt | INP to Z | fall_transition | 33.3 | 53.4 | 103.3 |
-| tt | INN to Z | cell_rise | 157.8 | 181.7 | 232.2 |
-| tt | INN to Z | cell_fall | 172.1 | 193.9 | 235.0 |
-| tt | INN to Z | rise_transition | 33.8 | 62.8 | 133.1 |
-| tt | INN to Z | fall_transition | 33.3 | 53.4 | 103.3 |
-| ss | INP to Z | cell_rise | 246.4 | 284.1 | 363.1 |
-| ss | INP to Z | cell_fall | 226.7 | 260.7 | 328.5 |
-| ss | INP to Z | rise_transition | 53.2 | 98.1 | 206.8 |
-| ss | INP to Z | fall_transition | 48.8 | 83.7 | 168.7 |
-| ss | INN to Z | cell_rise | 246.4 | 284.1 | 363.1 |
-| ss | INN to Z | cell_fall | 226.7 | 260.7 | 328.5 |
-| ss | INN to Z | rise_transition | 53.2 | 98.1 | 206.8 |
-| ss | INN to Z | fall_transition | 48.8 | 83.7 | 168.7 |
+| tt | INP to Z | cell_rise | 173.0 | 197.3 | 247.8 |
+| tt | INP to Z | cell_fall | 194.2 | 217.0 | 258.8 |
+| tt | INP to Z | rise_transition | 35.6 | 63.8 | 133.5 |
+| tt | INP to Z | fall_transition | 36.6 | 56.3 | 105.1 |
+| tt | INN to Z | cell_rise | 173.0 | 197.3 | 247.8 |
+| tt | INN to Z | cell_fall | 194.2 | 217.0 | 258.8 |
+| tt | INN to Z | rise_transition | 35.6 | 63.8 | 133.5 |
+| tt | INN to Z | fall_transition | 36.6 | 56.3 | 105.1 |
+| ss | INP to Z | cell_rise | 270.4 | 308.5 | 387.5 |
+| ss | INP to Z | cell_fall | 253.4 | 288.6 | 357.0 |
+| ss | INP to Z | rise_transition | 55.7 | 99.5 | 207.3 |
+| ss | INP to Z | fall_transition | 53.0 | 87.0 | 170.7 |
+| ss | INN to Z | cell_rise | 270.4 | 308.5 | 387.5 |
+| ss | INN to Z | cell_fall | 253.4 | 288.6 | 357.0 |
+| ss | INN to Z | rise_transition | 55.7 | 99.5 | 207.3 |
+| ss | INN to Z | fall_transition | 53.0 | 87.0 | 170.7 |
 
 ## Leakage
 
 | Corner | Mean | States |
 |---|---|---|
-| tt (tt, 1.2 V, 25 C) | 2.45e+08 pW | !INP&INN: 2.42e+08 pW, INP&!INN: 2.48e+08 pW |
-| ss (ss, 1.08 V, 125 C) | 1.7e+08 pW | !INP&INN: 1.67e+08 pW, INP&!INN: 1.74e+08 pW |
+| tt (tt, 1.2 V, 25 C) | 2.45e+08 pW | !INP&INN: 2.45e+08 pW, INP&!INN: 2.45e+08 pW |
+| ss (ss, 1.08 V, 125 C) | 1.7e+08 pW | !INP&INN: 1.7e+08 pW, INP&!INN: 1.7e+08 pW |
 
 ## Specification
 
@@ -82,6 +88,7 @@ Delays and output transitions at 0.05 ns input slew, in ps.
 |---|---|---|---|---|
 | m2c_duty | m2c.duty_pct | 45 | 55 | % |
 | m2c_duty_mismatch | m2c.duty_pct | 40 | 60 | % |
+| m2c_input_balance | m2c.input_cap_ratio |  | 1.2 | ratio |
 | qcrit_m2c | qcrit.m2c_min_fc | 20 |  | fC |
 
 Whether each row is met stands in the last sign-off run and in `signoff/pending`.
