@@ -31,6 +31,13 @@ The chosen stack is the smallest candidate that keeps the specification's
 50 mV margin at ss, 1.08 V and -55 C. A 48 um upper device buys about 15 mV
 more there but adds about 8 um to the width of every CML cell.
 
+We draw the upper device as two halves of 12/0.13 um. In eph_c2m_x1 their
+drains join on one tail node. In eph_m2c_x1 each half feeds one of the cell's
+two half-size pairs, so that each pair has a tail node of its own and the
+rule-2 check finds both pairs. Each half then carries half the current at the
+same current density, and the two halves still share the lower device, so the
+knee and the total tail current stay those of the joined stack.
+
 Knee and margin
 ---------------
 
