@@ -3,14 +3,16 @@
 Both take the charge that an input draws over its 200 mV step while the
 other input makes the complementary step. The bench drives a 1 GHz square
 wave with 20 ps edges and VBN from an eph_cmlbias; char/ drives one 0.05 ns
-ramp with VBN held by a source.
+ramp with VBN held by a source. At tt the two agree within 0.08% on every pin
+and edge, while the two pins differ by 0.54 to 0.75%, so the tolerance lies
+between them.
 """
 
 import bench_runs
 from char import liberty, setup
 
 LIBERTY = setup.ROOT / "lib" / "eph_tt_1p20V_25C.lib"
-TOLERANCE = 0.015
+TOLERANCE = 0.0025
 
 
 def liberty_caps_ff():
