@@ -21,22 +21,22 @@ Nm gate_centre(Nm x, Nm length, int gate) {
 }
 
 InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const std::string& output, const std::string& name,
-                        Nm n_width, Nm p_width) {
+                        Nm n_width, Nm p_width, int n_fingers, int p_fingers) {
     using namespace row;
+    if (n_fingers < 1 || n_fingers > 2 || p_fingers < 1 || p_fingers > 2)
+        throw LayoutError("inverter " + name + ": one or two fingers a device, so that its drain stays on the output track");
     const Nm input_track = x + metal2_track_offset + 1 * metal2_track_pitch;
     const Nm output_track = x + metal2_track_offset + 2 * metal2_track_pitch;
 
     // Devices, drains on the output track and gate contacts on the input track
     // A wide PMOS moves down so that its gate stays in the PMOS region
-    const PlacedMos n = cell.mos({"MN" + name, Channel::n, output, input, "VSS", n_width, 130, 1, x + 540, 480, input_track});
-    const PlacedMos p = cell.mos({"MP" + name, Channel::p, output, input, "VDD", p_width, 130, 1, x + 540,
+    const PlacedMos n = cell.mos({"MN" + name, Channel::n, output, input, "VSS", n_width, 130, n_fingers, x + 540, 480, input_track});
+    const PlacedMos p = cell.mos({"MP" + name, Channel::p, output, input, "VDD", p_width, 130, p_fingers, x + 540,
                                   std::min<Nm>(4000, pmos_gate_top - p_width), input_track});
 
     // Sources to the rails
-    const Rect& ns = n.source_metal.front();
-    const Rect& ps = p.source_metal.front();
-    cell.metal(sg13g2::Metal1, {ns.x0, 0, ns.x1, ns.y1}, "VSS");
-    cell.metal(sg13g2::Metal1, {ps.x0, ps.y0, ps.x1, height}, "VDD");
+    for (const Rect& ns : n.source_metal) cell.metal(sg13g2::Metal1, {ns.x0, 0, ns.x1, ns.y1}, "VSS");
+    for (const Rect& ps : p.source_metal) cell.metal(sg13g2::Metal1, {ps.x0, ps.y0, ps.x1, height}, "VDD");
 
     // Strips 0.26 um wide on their tracks
     const Nm half = 130;

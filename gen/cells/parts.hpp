@@ -36,14 +36,15 @@ Nm gate_centre(Nm x, Nm length, int gate);
 // rails. The input strip joins both gate
 // contacts on the Metal2 track 0.72 um from x, and the output strip both
 // drains on the track at 1.2 um. The caller draws the two strips, as pins or
-// as wires.
+// as wires. A device of two fingers, each of the given width, keeps its one
+// drain on the output track and takes a second source column 1.71 um from x.
 struct InverterStrips {
     Rect input;
     Rect output;
 };
 
 InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const std::string& output, const std::string& name,
-                        Nm n_width = 740, Nm p_width = 1120);
+                        Nm n_width = 740, Nm p_width = 1120, int n_fingers = 1, int p_fingers = 1);
 
 // Tail stack of the CML gates, placed from x rightwards: MT1 and MT2, the two
 // halves of the upper device, over MS, with the filter capacitor MCF, all
