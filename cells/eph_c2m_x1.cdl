@@ -1,15 +1,22 @@
 * eph_c2m_x1: CMOS input A to CML pair OUTP/OUTN, OUTP following A
 .SUBCKT eph_c2m_x1 A OUTP OUTN VBN VDD VSS
 *.PININFO A:I OUTP:O OUTN:O VBN:I VDD:B VSS:B
-* inverters: an is the complement of A, ap follows A
-MN1 an A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP1 an A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MN2 ap an VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP2 ap an VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* splitter: A buffered, then an inverter against an always-on transmission gate,
+* then a final inverter on each side; ap follows A, an is its complement
+MN0 buffered A VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+MP0 buffered A VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=2 m=1
+MN1 inverted buffered VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 m=1
+MP1 inverted buffered VDD VDD sg13_lv_pmos w=1.45u l=0.13u ng=1 m=1
+MNT passed VDD buffered VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+MPT passed VSS buffered VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN2 ap passed VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
+MP2 ap passed VDD VDD sg13_lv_pmos w=2.9u l=0.13u ng=2 m=1
+MN3 an inverted VSS VSS sg13_lv_nmos w=1.4u l=0.13u ng=1 m=1
+MP3 an inverted VDD VDD sg13_lv_pmos w=2.9u l=0.13u ng=2 m=1
 * pair with rppd loads, interleaved in the layout
 *.PAIR MA MB
-MA OUTN ap t VSS sg13_lv_nmos w=6u l=0.13u ng=4 m=1
-MB OUTP an t VSS sg13_lv_nmos w=6u l=0.13u ng=4 m=1
+MA OUTN ap t VSS sg13_lv_nmos w=3u l=0.13u ng=2 m=1
+MB OUTP an t VSS sg13_lv_nmos w=3u l=0.13u ng=2 m=1
 XRLN OUTN VDD VDD rppd w=0.5u l=2.6u
 XRLP OUTP VDD VDD rppd w=0.5u l=2.6u
 * tail stack, drawn in two halves of the upper device

@@ -7,58 +7,52 @@ MACRO eph_c2m_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN eph_c2m_x1 0 0 ;
-  SIZE 33.6 BY 5.88 ;
+  SIZE 37.92 BY 5.88 ;
   SYMMETRY X Y ;
   SITE eph_core ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.2418 ;
+    ANTENNAGATEAREA 0.4810 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 1.38 0.87 1.68 ;
+        RECT 0.57 2.14 0.87 2.44 ;
         RECT 0.57 3.54 0.87 3.84 ;
-        RECT 0.59 1.38 0.85 3.84 ;
+        RECT 0.59 2.14 0.85 3.84 ;
     END
   END A
   PIN OUTP
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.1400 ;
+    ANTENNADIFFAREA 0.5700 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.79 0.59 6.01 1.87 ;
-        RECT 7.83 0.59 8.05 1.87 ;
-        RECT 5.755 1.535 6.045 1.825 ;
-        RECT 7.795 1.535 8.085 1.825 ;
-        RECT 9.71 4.85 9.97 5.31 ;
-        RECT 9.71 1.53 9.97 5.31 ;
-        RECT 9.695 1.535 9.985 1.825 ;
+        RECT 12.15 0.59 12.37 1.87 ;
+        RECT 12.115 1.535 12.405 1.825 ;
+        RECT 14.03 4.85 14.29 5.31 ;
+        RECT 14.03 1.53 14.29 5.31 ;
+        RECT 14.015 1.535 14.305 1.825 ;
       LAYER Metal2 ;
-        RECT 5.755 1.58 6.045 1.78 ;
-        RECT 7.795 1.58 8.085 1.78 ;
-        RECT 5.79 1.58 9.99 1.78 ;
-        RECT 9.695 1.58 9.985 1.78 ;
+        RECT 12.115 1.58 12.405 1.78 ;
+        RECT 12.15 1.58 14.31 1.78 ;
+        RECT 14.015 1.58 14.305 1.78 ;
     END
   END OUTP
   PIN OUTN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.1400 ;
+    ANTENNADIFFAREA 0.5700 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.77 0.59 4.99 1.87 ;
-        RECT 6.81 0.59 7.03 1.87 ;
-        RECT 4.735 1.115 5.025 1.405 ;
-        RECT 6.775 1.115 7.065 1.405 ;
-        RECT 9.23 4.85 9.49 5.31 ;
-        RECT 9.23 1.11 9.49 5.31 ;
-        RECT 9.215 1.115 9.505 1.405 ;
+        RECT 11.13 0.59 11.35 1.87 ;
+        RECT 11.095 1.115 11.385 1.405 ;
+        RECT 13.55 4.85 13.81 5.31 ;
+        RECT 13.55 1.11 13.81 5.31 ;
+        RECT 13.535 1.115 13.825 1.405 ;
       LAYER Metal2 ;
-        RECT 4.735 1.16 5.025 1.36 ;
-        RECT 6.775 1.16 7.065 1.36 ;
-        RECT 4.77 1.16 9.51 1.36 ;
-        RECT 9.215 1.16 9.505 1.36 ;
+        RECT 11.095 1.16 11.385 1.36 ;
+        RECT 11.13 1.16 13.83 1.36 ;
+        RECT 13.535 1.16 13.825 1.36 ;
     END
   END OUTN
   PIN VBN
@@ -66,15 +60,15 @@ MACRO eph_c2m_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.35 4.85 13.61 5.31 ;
-        RECT 13.335 4.935 13.625 5.225 ;
+        RECT 17.67 4.85 17.93 5.31 ;
+        RECT 17.655 4.935 17.945 5.225 ;
       LAYER Metal2 ;
-        RECT 13.335 4.935 13.625 5.225 ;
-        RECT 13.33 2.79 13.63 5.23 ;
-        RECT 13.335 2.795 13.625 3.085 ;
+        RECT 17.655 4.935 17.945 5.225 ;
+        RECT 17.65 2.79 17.95 5.23 ;
+        RECT 17.655 2.795 17.945 3.085 ;
       LAYER Metal3 ;
-        RECT 0.105 2.84 33.495 3.04 ;
-        RECT 13.335 2.795 13.625 3.085 ;
+        RECT 0.105 2.84 37.815 3.04 ;
+        RECT 17.655 2.795 17.945 3.085 ;
     END
   END VBN
   PIN VDD
@@ -83,15 +77,27 @@ MACRO eph_c2m_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.66 33.6 6.1 ;
-        RECT 0.58 4.09 0.8 5.03 ;
-        RECT 0.58 4.09 0.8 5.88 ;
-        RECT 2.5 4.09 2.72 5.03 ;
-        RECT 2.5 4.09 2.72 5.88 ;
-        RECT 6.07 4.85 6.33 5.31 ;
-        RECT 12.87 4.85 13.13 5.31 ;
-        RECT 6.07 5.31 6.33 5.88 ;
-        RECT 12.87 5.31 13.13 5.88 ;
+        RECT 0 5.66 37.92 6.1 ;
+        RECT 0.58 4.08 0.8 5.02 ;
+        RECT 1.6 4.08 1.82 5.02 ;
+        RECT 0.58 4.08 0.8 5.88 ;
+        RECT 1.6 4.08 1.82 5.88 ;
+        RECT 2.5 3.975 2.72 5.255 ;
+        RECT 2.5 3.975 2.72 5.88 ;
+        RECT 5.37 2.14 5.67 2.44 ;
+        RECT 5.37 2.14 5.67 5.88 ;
+        RECT 6.82 3.975 7.04 5.255 ;
+        RECT 7.84 3.975 8.06 5.255 ;
+        RECT 6.82 3.975 7.04 5.88 ;
+        RECT 7.84 3.975 8.06 5.88 ;
+        RECT 8.74 3.975 8.96 5.255 ;
+        RECT 9.76 3.975 9.98 5.255 ;
+        RECT 8.74 3.975 8.96 5.88 ;
+        RECT 9.76 3.975 9.98 5.88 ;
+        RECT 10.39 4.85 10.65 5.31 ;
+        RECT 17.19 4.85 17.45 5.31 ;
+        RECT 10.39 5.31 10.65 5.88 ;
+        RECT 17.19 5.31 17.45 5.88 ;
     END
   END VDD
   PIN VSS
@@ -100,187 +106,218 @@ MACRO eph_c2m_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 33.6 0.22 ;
-        RECT 0.58 0.55 0.8 1.15 ;
-        RECT 0.58 0 0.8 1.15 ;
-        RECT 2.5 0.55 2.72 1.15 ;
-        RECT 2.5 0 2.72 1.15 ;
-        RECT 20.8 0.665 21.02 1.945 ;
-        RECT 22.56 0.665 22.78 1.945 ;
-        RECT 24.32 0.665 24.54 1.945 ;
-        RECT 26.08 0.665 26.3 1.945 ;
-        RECT 27.18 0.59 27.4 1.87 ;
-        RECT 28.56 0.59 28.78 1.87 ;
-        RECT 29.94 0.59 30.16 1.87 ;
-        RECT 31.32 0.59 31.54 1.87 ;
-        RECT 32.7 0.59 32.92 1.87 ;
-        RECT 20.8 0 21.02 1.945 ;
-        RECT 22.56 0 22.78 1.945 ;
-        RECT 24.32 0 24.54 1.945 ;
-        RECT 26.08 0 26.3 1.945 ;
-        RECT 27.18 0 27.4 1.87 ;
-        RECT 29.94 0 30.16 1.87 ;
-        RECT 32.7 0 32.92 1.87 ;
-        RECT 28.56 0 28.78 1.87 ;
-        RECT 31.32 0 31.54 1.87 ;
+        RECT 0 -0.22 37.92 0.22 ;
+        RECT 0.58 0.59 0.8 1.87 ;
+        RECT 0.58 0 0.8 1.87 ;
+        RECT 2.5 0.59 2.72 1.87 ;
+        RECT 3.52 0.59 3.74 1.87 ;
+        RECT 2.5 0 2.72 1.87 ;
+        RECT 3.52 0 3.74 1.87 ;
+        RECT 5.89 3.54 6.19 3.84 ;
+        RECT 5.89 0 6.19 3.84 ;
+        RECT 6.82 0.54 7.04 1.82 ;
+        RECT 6.82 0 7.04 1.82 ;
+        RECT 8.74 0.54 8.96 1.82 ;
+        RECT 8.74 0 8.96 1.82 ;
+        RECT 25.12 0.665 25.34 1.945 ;
+        RECT 26.88 0.665 27.1 1.945 ;
+        RECT 28.64 0.665 28.86 1.945 ;
+        RECT 30.4 0.665 30.62 1.945 ;
+        RECT 31.5 0.59 31.72 1.87 ;
+        RECT 32.88 0.59 33.1 1.87 ;
+        RECT 34.26 0.59 34.48 1.87 ;
+        RECT 35.64 0.59 35.86 1.87 ;
+        RECT 37.02 0.59 37.24 1.87 ;
+        RECT 25.12 0 25.34 1.945 ;
+        RECT 26.88 0 27.1 1.945 ;
+        RECT 28.64 0 28.86 1.945 ;
+        RECT 30.4 0 30.62 1.945 ;
+        RECT 31.5 0 31.72 1.87 ;
+        RECT 34.26 0 34.48 1.87 ;
+        RECT 37.02 0 37.24 1.87 ;
+        RECT 32.88 0 33.1 1.87 ;
+        RECT 35.64 0 35.86 1.87 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.09 0.55 1.31 1.15 ;
-      RECT 1.09 4.09 1.31 5.03 ;
-      RECT 2.49 1.38 2.79 1.68 ;
-      RECT 3.01 0.55 3.23 1.15 ;
-      RECT 2.49 3.54 2.79 3.84 ;
-      RECT 3.01 4.09 3.23 5.03 ;
-      RECT 1.07 0.55 1.33 5.03 ;
-      RECT 2.51 1.38 2.77 3.84 ;
-      RECT 2.99 0.55 3.25 5.03 ;
-      RECT 4.73 2.14 5.03 2.44 ;
-      RECT 5.75 2.14 6.05 2.44 ;
-      RECT 6.77 2.14 7.07 2.44 ;
-      RECT 7.79 2.14 8.09 2.44 ;
-      RECT 4.26 0.59 4.48 1.87 ;
-      RECT 5.28 0.59 5.5 1.87 ;
-      RECT 6.3 0.59 6.52 1.87 ;
-      RECT 7.32 0.59 7.54 1.87 ;
-      RECT 8.34 0.59 8.56 1.87 ;
-      RECT 10.655 2.14 10.955 2.44 ;
-      RECT 10.44 0.59 10.66 1.87 ;
-      RECT 10.95 0.59 11.17 1.87 ;
-      RECT 11.46 0.59 11.68 1.87 ;
-      RECT 11.97 0.59 12.19 1.87 ;
-      RECT 12.48 0.59 12.7 1.87 ;
-      RECT 12.99 0.59 13.21 1.87 ;
-      RECT 13.5 0.59 13.72 1.87 ;
-      RECT 14.01 0.59 14.23 1.87 ;
-      RECT 14.52 0.59 14.74 1.87 ;
-      RECT 15.835 2.14 16.135 2.44 ;
-      RECT 15.62 0.59 15.84 1.87 ;
-      RECT 16.13 0.59 16.35 1.87 ;
-      RECT 16.64 0.59 16.86 1.87 ;
-      RECT 17.15 0.59 17.37 1.87 ;
-      RECT 17.66 0.59 17.88 1.87 ;
-      RECT 18.17 0.59 18.39 1.87 ;
-      RECT 18.68 0.59 18.9 1.87 ;
-      RECT 19.19 0.59 19.41 1.87 ;
-      RECT 19.7 0.59 19.92 1.87 ;
-      RECT 21.2 2.14 21.5 2.44 ;
-      RECT 21.68 0.665 21.9 1.945 ;
-      RECT 23.44 0.665 23.66 1.945 ;
-      RECT 25.2 0.665 25.42 1.945 ;
-      RECT 27.83 2.14 28.13 2.44 ;
-      RECT 10.915 0.695 11.205 0.985 ;
-      RECT 11.935 0.695 12.225 0.985 ;
-      RECT 12.955 0.695 13.245 0.985 ;
-      RECT 13.975 0.695 14.265 0.985 ;
-      RECT 16.095 0.695 16.385 0.985 ;
-      RECT 17.115 0.695 17.405 0.985 ;
-      RECT 18.135 0.695 18.425 0.985 ;
-      RECT 19.155 0.695 19.445 0.985 ;
-      RECT 10.405 1.415 10.695 1.705 ;
-      RECT 11.425 1.415 11.715 1.705 ;
-      RECT 12.445 1.415 12.735 1.705 ;
-      RECT 13.465 1.415 13.755 1.705 ;
-      RECT 14.485 1.415 14.775 1.705 ;
-      RECT 15.585 1.415 15.875 1.705 ;
-      RECT 16.605 1.415 16.895 1.705 ;
-      RECT 17.625 1.415 17.915 1.705 ;
-      RECT 18.645 1.415 18.935 1.705 ;
-      RECT 19.665 1.415 19.955 1.705 ;
-      RECT 21.645 1.415 21.935 1.705 ;
-      RECT 23.405 1.415 23.695 1.705 ;
-      RECT 25.165 1.415 25.455 1.705 ;
-      RECT 10.66 2.145 10.95 2.435 ;
-      RECT 15.84 2.145 16.13 2.435 ;
-      RECT 21.205 2.145 21.495 2.435 ;
-      RECT 27.835 2.145 28.125 2.435 ;
-      RECT 4.225 0.695 4.515 0.985 ;
-      RECT 5.245 0.695 5.535 0.985 ;
-      RECT 6.265 0.695 6.555 0.985 ;
-      RECT 7.285 0.695 7.575 0.985 ;
-      RECT 8.305 0.695 8.595 0.985 ;
-      RECT 4.735 2.145 5.025 2.435 ;
-      RECT 6.775 2.145 7.065 2.435 ;
-      RECT 2.975 2.145 3.265 2.435 ;
-      RECT 5.75 2.14 6.05 3.09 ;
-      RECT 5.755 2.795 6.045 3.085 ;
-      RECT 7.79 2.14 8.09 3.09 ;
-      RECT 7.795 2.795 8.085 3.085 ;
-      RECT 1.055 2.795 1.345 3.085 ;
-      RECT 2.495 2.795 2.785 3.085 ;
-      RECT 16.51 4.85 16.77 5.31 ;
-      RECT 16.99 4.85 17.25 5.31 ;
-      RECT 20.15 4.85 20.41 5.31 ;
-      RECT 20.63 4.85 20.89 5.31 ;
-      RECT 23.79 4.85 24.05 5.31 ;
-      RECT 24.27 4.85 24.53 5.31 ;
-      RECT 27.43 4.85 27.69 5.31 ;
-      RECT 16.51 4.85 17.25 5.31 ;
-      RECT 20.15 4.85 20.89 5.31 ;
-      RECT 23.79 4.85 24.53 5.31 ;
-      RECT 27.415 4.935 27.705 5.225 ;
-      RECT 3.595 2.4 3.895 2.7 ;
-      RECT 15.03 2.4 15.33 2.7 ;
-      RECT 20.21 2.4 20.51 2.7 ;
-      RECT 26.59 2.4 26.89 2.7 ;
-      RECT 4.35 3.18 4.65 3.48 ;
-      RECT 11.35 3.18 11.65 3.48 ;
-      RECT 16.85 3.18 17.15 3.48 ;
-      RECT 22.35 3.18 22.65 3.48 ;
-      RECT 28.35 3.18 28.65 3.48 ;
+      RECT 1.09 0.59 1.31 1.87 ;
+      RECT 1.09 4.08 1.31 5.02 ;
+      RECT 2.49 2.14 2.79 2.44 ;
+      RECT 3.01 0.59 3.23 1.87 ;
+      RECT 2.49 3.43 2.79 3.73 ;
+      RECT 3.01 3.975 3.23 5.255 ;
+      RECT 4.42 0.59 4.64 1.87 ;
+      RECT 4.93 0.59 5.15 1.87 ;
+      RECT 4.42 4.09 4.64 5.03 ;
+      RECT 4.93 4.09 5.15 5.03 ;
+      RECT 6.81 2.04 7.11 2.34 ;
+      RECT 7.33 0.54 7.55 1.82 ;
+      RECT 6.81 3.43 7.11 3.73 ;
+      RECT 7.33 3.975 7.55 5.255 ;
+      RECT 8.73 2.04 9.03 2.34 ;
+      RECT 9.25 0.54 9.47 1.82 ;
+      RECT 8.73 3.43 9.03 3.73 ;
+      RECT 9.25 3.975 9.47 5.255 ;
+      RECT 1.07 0.59 1.33 5.02 ;
+      RECT 2.51 2.14 2.77 3.73 ;
+      RECT 2.99 0.59 3.25 5.255 ;
+      RECT 4.42 0.59 4.64 5.03 ;
+      RECT 4.93 0.59 5.15 5.03 ;
+      RECT 6.83 2.04 7.09 3.73 ;
+      RECT 7.31 0.54 7.57 5.255 ;
+      RECT 8.75 2.04 9.01 3.73 ;
+      RECT 9.23 0.54 9.49 5.255 ;
+      RECT 1.055 2.145 1.345 2.435 ;
+      RECT 4.385 2.145 4.675 2.435 ;
+      RECT 2.495 2.145 2.785 2.435 ;
+      RECT 2.975 3.305 3.265 3.595 ;
+      RECT 8.735 3.305 9.025 3.595 ;
+      RECT 4.895 2.795 5.185 3.085 ;
+      RECT 6.815 2.795 7.105 3.085 ;
+      RECT 11.09 2.14 11.39 2.44 ;
+      RECT 12.11 2.14 12.41 2.44 ;
+      RECT 10.62 0.59 10.84 1.87 ;
+      RECT 11.64 0.59 11.86 1.87 ;
+      RECT 12.66 0.59 12.88 1.87 ;
+      RECT 14.975 2.14 15.275 2.44 ;
+      RECT 14.76 0.59 14.98 1.87 ;
+      RECT 15.27 0.59 15.49 1.87 ;
+      RECT 15.78 0.59 16 1.87 ;
+      RECT 16.29 0.59 16.51 1.87 ;
+      RECT 16.8 0.59 17.02 1.87 ;
+      RECT 17.31 0.59 17.53 1.87 ;
+      RECT 17.82 0.59 18.04 1.87 ;
+      RECT 18.33 0.59 18.55 1.87 ;
+      RECT 18.84 0.59 19.06 1.87 ;
+      RECT 20.155 2.14 20.455 2.44 ;
+      RECT 19.94 0.59 20.16 1.87 ;
+      RECT 20.45 0.59 20.67 1.87 ;
+      RECT 20.96 0.59 21.18 1.87 ;
+      RECT 21.47 0.59 21.69 1.87 ;
+      RECT 21.98 0.59 22.2 1.87 ;
+      RECT 22.49 0.59 22.71 1.87 ;
+      RECT 23 0.59 23.22 1.87 ;
+      RECT 23.51 0.59 23.73 1.87 ;
+      RECT 24.02 0.59 24.24 1.87 ;
+      RECT 25.52 2.14 25.82 2.44 ;
+      RECT 26 0.665 26.22 1.945 ;
+      RECT 27.76 0.665 27.98 1.945 ;
+      RECT 29.52 0.665 29.74 1.945 ;
+      RECT 32.15 2.14 32.45 2.44 ;
+      RECT 15.235 0.695 15.525 0.985 ;
+      RECT 16.255 0.695 16.545 0.985 ;
+      RECT 17.275 0.695 17.565 0.985 ;
+      RECT 18.295 0.695 18.585 0.985 ;
+      RECT 20.415 0.695 20.705 0.985 ;
+      RECT 21.435 0.695 21.725 0.985 ;
+      RECT 22.455 0.695 22.745 0.985 ;
+      RECT 23.475 0.695 23.765 0.985 ;
+      RECT 14.725 1.415 15.015 1.705 ;
+      RECT 15.745 1.415 16.035 1.705 ;
+      RECT 16.765 1.415 17.055 1.705 ;
+      RECT 17.785 1.415 18.075 1.705 ;
+      RECT 18.805 1.415 19.095 1.705 ;
+      RECT 19.905 1.415 20.195 1.705 ;
+      RECT 20.925 1.415 21.215 1.705 ;
+      RECT 21.945 1.415 22.235 1.705 ;
+      RECT 22.965 1.415 23.255 1.705 ;
+      RECT 23.985 1.415 24.275 1.705 ;
+      RECT 25.965 1.415 26.255 1.705 ;
+      RECT 27.725 1.415 28.015 1.705 ;
+      RECT 29.485 1.415 29.775 1.705 ;
+      RECT 14.98 2.145 15.27 2.435 ;
+      RECT 20.16 2.145 20.45 2.435 ;
+      RECT 25.525 2.145 25.815 2.435 ;
+      RECT 32.155 2.145 32.445 2.435 ;
+      RECT 10.585 0.695 10.875 0.985 ;
+      RECT 11.605 0.695 11.895 0.985 ;
+      RECT 12.625 0.695 12.915 0.985 ;
+      RECT 11.095 2.145 11.385 2.435 ;
+      RECT 7.295 2.145 7.585 2.435 ;
+      RECT 12.11 2.14 12.41 3.09 ;
+      RECT 12.115 2.795 12.405 3.085 ;
+      RECT 9.215 2.795 9.505 3.085 ;
+      RECT 20.83 4.85 21.09 5.31 ;
+      RECT 21.31 4.85 21.57 5.31 ;
+      RECT 24.47 4.85 24.73 5.31 ;
+      RECT 24.95 4.85 25.21 5.31 ;
+      RECT 28.11 4.85 28.37 5.31 ;
+      RECT 28.59 4.85 28.85 5.31 ;
+      RECT 31.75 4.85 32.01 5.31 ;
+      RECT 20.83 4.85 21.57 5.31 ;
+      RECT 24.47 4.85 25.21 5.31 ;
+      RECT 28.11 4.85 28.85 5.31 ;
+      RECT 31.735 4.935 32.025 5.225 ;
+      RECT 1.77 2.4 2.07 2.7 ;
+      RECT 8.01 2.4 8.31 2.7 ;
+      RECT 9.955 2.4 10.255 2.7 ;
+      RECT 19.35 2.4 19.65 2.7 ;
+      RECT 24.53 2.4 24.83 2.7 ;
+      RECT 30.91 2.4 31.21 2.7 ;
+      RECT 3.68 3.18 3.98 3.48 ;
+      RECT 10.71 3.18 11.01 3.48 ;
+      RECT 15.67 3.18 15.97 3.48 ;
+      RECT 21.17 3.18 21.47 3.48 ;
+      RECT 26.67 3.18 26.97 3.48 ;
+      RECT 32.67 3.18 32.97 3.48 ;
     LAYER Metal2 ;
-      RECT 10.915 0.69 11.205 0.99 ;
-      RECT 11.935 0.69 12.225 0.99 ;
-      RECT 12.955 0.69 13.245 0.99 ;
-      RECT 13.975 0.69 14.265 0.99 ;
-      RECT 10.95 0.69 14.23 0.99 ;
-      RECT 16.095 0.69 16.385 0.99 ;
-      RECT 17.115 0.69 17.405 0.99 ;
-      RECT 18.135 0.69 18.425 0.99 ;
-      RECT 19.155 0.69 19.445 0.99 ;
-      RECT 16.13 0.69 19.41 0.99 ;
-      RECT 11.06 0.74 19.3 0.94 ;
-      RECT 10.405 1.41 10.695 1.71 ;
-      RECT 11.425 1.41 11.715 1.71 ;
-      RECT 12.445 1.41 12.735 1.71 ;
-      RECT 13.465 1.41 13.755 1.71 ;
-      RECT 14.485 1.41 14.775 1.71 ;
-      RECT 10.44 1.41 14.74 1.71 ;
-      RECT 15.585 1.41 15.875 1.71 ;
-      RECT 16.605 1.41 16.895 1.71 ;
-      RECT 17.625 1.41 17.915 1.71 ;
-      RECT 18.645 1.41 18.935 1.71 ;
-      RECT 19.665 1.41 19.955 1.71 ;
-      RECT 15.62 1.41 19.92 1.71 ;
-      RECT 21.645 1.41 21.935 1.71 ;
-      RECT 23.405 1.41 23.695 1.71 ;
-      RECT 25.165 1.41 25.455 1.71 ;
-      RECT 21.68 1.41 25.42 1.71 ;
-      RECT 10.55 1.41 25.31 1.71 ;
-      RECT 10.66 2.145 10.95 2.435 ;
-      RECT 15.84 2.145 16.13 2.435 ;
-      RECT 21.205 2.145 21.495 2.435 ;
-      RECT 27.835 2.145 28.125 2.435 ;
-      RECT 10.655 2.14 28.13 2.44 ;
-      RECT 4.225 0.74 4.515 0.94 ;
-      RECT 5.245 0.74 5.535 0.94 ;
-      RECT 6.265 0.74 6.555 0.94 ;
-      RECT 7.285 0.74 7.575 0.94 ;
-      RECT 8.305 0.74 8.595 0.94 ;
-      RECT 4.26 0.74 8.56 0.94 ;
-      RECT 4.37 0.74 11.06 0.94 ;
-      RECT 4.735 2.145 5.025 2.435 ;
-      RECT 6.775 2.145 7.065 2.435 ;
-      RECT 2.975 2.145 3.265 2.435 ;
-      RECT 2.97 2.14 7.07 2.44 ;
-      RECT 5.755 2.795 6.045 3.085 ;
-      RECT 7.795 2.795 8.085 3.085 ;
-      RECT 1.055 2.795 1.345 3.085 ;
-      RECT 2.495 2.795 2.785 3.085 ;
-      RECT 1.05 2.79 8.09 3.09 ;
-      RECT 27.415 4.935 27.705 5.225 ;
-      RECT 27.41 2.14 27.71 5.23 ;
+      RECT 1.055 2.145 1.345 2.435 ;
+      RECT 4.385 2.145 4.675 2.435 ;
+      RECT 1.05 2.14 4.68 2.44 ;
+      RECT 2.495 2.145 2.785 2.435 ;
+      RECT 2.975 3.305 3.265 3.595 ;
+      RECT 8.735 3.305 9.025 3.595 ;
+      RECT 2.97 3.3 9.03 3.6 ;
+      RECT 4.895 2.795 5.185 3.085 ;
+      RECT 6.815 2.795 7.105 3.085 ;
+      RECT 4.89 2.79 7.11 3.09 ;
+      RECT 15.235 0.69 15.525 0.99 ;
+      RECT 16.255 0.69 16.545 0.99 ;
+      RECT 17.275 0.69 17.565 0.99 ;
+      RECT 18.295 0.69 18.585 0.99 ;
+      RECT 15.27 0.69 18.55 0.99 ;
+      RECT 20.415 0.69 20.705 0.99 ;
+      RECT 21.435 0.69 21.725 0.99 ;
+      RECT 22.455 0.69 22.745 0.99 ;
+      RECT 23.475 0.69 23.765 0.99 ;
+      RECT 20.45 0.69 23.73 0.99 ;
+      RECT 15.38 0.74 23.62 0.94 ;
+      RECT 14.725 1.41 15.015 1.71 ;
+      RECT 15.745 1.41 16.035 1.71 ;
+      RECT 16.765 1.41 17.055 1.71 ;
+      RECT 17.785 1.41 18.075 1.71 ;
+      RECT 18.805 1.41 19.095 1.71 ;
+      RECT 14.76 1.41 19.06 1.71 ;
+      RECT 19.905 1.41 20.195 1.71 ;
+      RECT 20.925 1.41 21.215 1.71 ;
+      RECT 21.945 1.41 22.235 1.71 ;
+      RECT 22.965 1.41 23.255 1.71 ;
+      RECT 23.985 1.41 24.275 1.71 ;
+      RECT 19.94 1.41 24.24 1.71 ;
+      RECT 25.965 1.41 26.255 1.71 ;
+      RECT 27.725 1.41 28.015 1.71 ;
+      RECT 29.485 1.41 29.775 1.71 ;
+      RECT 26 1.41 29.74 1.71 ;
+      RECT 14.87 1.41 29.63 1.71 ;
+      RECT 14.98 2.145 15.27 2.435 ;
+      RECT 20.16 2.145 20.45 2.435 ;
+      RECT 25.525 2.145 25.815 2.435 ;
+      RECT 32.155 2.145 32.445 2.435 ;
+      RECT 14.975 2.14 32.45 2.44 ;
+      RECT 10.585 0.74 10.875 0.94 ;
+      RECT 11.605 0.74 11.895 0.94 ;
+      RECT 12.625 0.74 12.915 0.94 ;
+      RECT 10.62 0.74 12.88 0.94 ;
+      RECT 10.73 0.74 15.38 0.94 ;
+      RECT 11.095 2.145 11.385 2.435 ;
+      RECT 7.295 2.145 7.585 2.435 ;
+      RECT 7.29 2.14 11.39 2.44 ;
+      RECT 12.115 2.795 12.405 3.085 ;
+      RECT 9.215 2.795 9.505 3.085 ;
+      RECT 9.21 2.79 12.41 3.09 ;
+      RECT 31.735 4.935 32.025 5.225 ;
+      RECT 31.73 2.14 32.03 5.23 ;
   END
 END eph_c2m_x1
 
