@@ -12,8 +12,8 @@ module eph_c2m_x1 (A, OUTP, OUTN, VBN);
 
   // Written by char/specify.py from eph_tt_1p20V_25C.lib at 0.15 ns input slew and 0.012 pF
   specify
-    (A => OUTP) = (0.0938, 0.1757);
-    (A => OUTN) = (0.1690, 0.1825);
+    (A => OUTP) = (0.1771, 0.1710);
+    (A => OUTN) = (0.1672, 0.1731);
   endspecify
 endmodule
 `endcelldefine

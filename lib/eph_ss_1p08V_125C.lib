@@ -164,15 +164,15 @@ library (eph_ss_1p08V_125C) {
     }
   }
   cell (eph_c2m_x1) {
-    area : 197.568;
-    cell_leakage_power : 1.77239e+08;
+    area : 222.97;
+    cell_leakage_power : 1.7141e+08;
     leakage_power () {
       when : "!A";
-      value : 1.77239e+08;
+      value : 1.7141e+08;
     }
     leakage_power () {
       when : "A";
-      value : 1.77239e+08;
+      value : 1.71411e+08;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -192,9 +192,9 @@ library (eph_ss_1p08V_125C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00394861;
-      rise_capacitance : 0.00394861;
-      fall_capacitance : 0.00394861;
+      capacitance : 0.00635094;
+      rise_capacitance : 0.00635094;
+      fall_capacitance : 0.00635094;
       max_transition : 1;
     }
     pin (OUTP) {
@@ -211,44 +211,44 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.046791, 0.052694, 0.065568, 0.091089, 0.137013", \
-            "0.064636, 0.070099, 0.082298, 0.107548, 0.153652", \
-            "0.105252, 0.110022, 0.12046, 0.143395, 0.188718", \
-            "0.17313, 0.177745, 0.187698, 0.20793, 0.250542", \
-            "0.272747, 0.277387, 0.287547, 0.308617, 0.350107" \
+            "0.157251, 0.161935, 0.172826, 0.198053, 0.241405", \
+            "0.17497, 0.17966, 0.190537, 0.21576, 0.259106", \
+            "0.219588, 0.224273, 0.235165, 0.260363, 0.303685", \
+            "0.310925, 0.315496, 0.326, 0.351101, 0.394457", \
+            "0.448677, 0.453047, 0.462647, 0.486727, 0.531277" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.054374, 0.058974, 0.071007, 0.100625, 0.181073", \
-            "0.0561, 0.060947, 0.072819, 0.101749, 0.181511", \
-            "0.078835, 0.082306, 0.090954, 0.113981, 0.186835", \
-            "0.120623, 0.122754, 0.129921, 0.152181, 0.208695", \
-            "0.19826, 0.19915, 0.20212, 0.21365, 0.26054" \
+            "0.046759, 0.05049, 0.060179, 0.090724, 0.172729", \
+            "0.04682, 0.050501, 0.060213, 0.090742, 0.172746", \
+            "0.046814, 0.050541, 0.060231, 0.090767, 0.172778", \
+            "0.047409, 0.051508, 0.061274, 0.091391, 0.173327", \
+            "0.04551, 0.05445, 0.06562, 0.09391, 0.17519" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.158373, 0.162382, 0.170924, 0.18836, 0.22484", \
-            "0.175455, 0.179456, 0.187999, 0.205438, 0.241911", \
-            "0.219594, 0.223583, 0.23208, 0.249397, 0.285726", \
-            "0.322349, 0.3262, 0.334279, 0.350501, 0.385025", \
-            "0.485397, 0.489357, 0.497817, 0.514897, 0.549727" \
+            "0.154889, 0.159878, 0.169598, 0.188008, 0.227133", \
+            "0.172156, 0.177141, 0.186853, 0.205261, 0.244382", \
+            "0.216499, 0.221403, 0.230955, 0.249162, 0.288192", \
+            "0.308746, 0.313684, 0.323425, 0.341959, 0.380891", \
+            "0.442997, 0.448217, 0.458907, 0.479487, 0.519667" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.037463, 0.039878, 0.046834, 0.068295, 0.143462", \
-            "0.037455, 0.039854, 0.046821, 0.068275, 0.143412", \
-            "0.037403, 0.039803, 0.046786, 0.068207, 0.143046", \
-            "0.038194, 0.040339, 0.046717, 0.066466, 0.137835", \
-            "0.05437, 0.05632, 0.06224, 0.07992, 0.13673" \
+            "0.021456, 0.025058, 0.03562, 0.065445, 0.158008", \
+            "0.021416, 0.025026, 0.0356, 0.065421, 0.157986", \
+            "0.020448, 0.024066, 0.03469, 0.06468, 0.157562", \
+            "0.021018, 0.024855, 0.035734, 0.065051, 0.156543", \
+            "0.02533, 0.03023, 0.04263, 0.07132, 0.15529" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.00191095, -0.00357728, -0.00748779, -0.0167624, -0.0388646", \
-            "-0.00203365, -0.00370908, -0.00762843, -0.0169036, -0.0390152", \
-            "-0.00317367, -0.00480551, -0.00866104, -0.0178576, -0.0399012", \
-            "-0.00737211, -0.00882664, -0.0123452, -0.0210687, -0.0427216", \
-            "-0.013845, -0.0150363, -0.0180876, -0.0261939, -0.0474068" \
+            "0.0153395, 0.0133024, 0.00864306, -0.00184761, -0.025152", \
+            "0.0151921, 0.0131506, 0.00848617, -0.00200739, -0.0253164", \
+            "0.0149916, 0.0129478, 0.00828013, -0.00221848, -0.0255323", \
+            "0.0149929, 0.0129493, 0.00828214, -0.00221256, -0.0255205", \
+            "0.0157037, 0.0136633, 0.00900201, -0.00148097, -0.0247786" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00860444, 0.00659249, 0.00200759, -0.00834441, -0.0315071", \
-            "0.00849231, 0.00648359, 0.00189833, -0.00845562, -0.0316232", \
-            "0.00833148, 0.00632909, 0.00174866, -0.00859904, -0.0317637", \
-            "0.00803098, 0.00604668, 0.00149874, -0.00880303, -0.0319306", \
-            "0.00689395, 0.00499942, 0.000619294, -0.0094419, -0.0323628" \
+            "0.0197195, 0.0176828, 0.0130247, 0.00254968, -0.020735", \
+            "0.019548, 0.0175121, 0.0128556, 0.00238032, -0.0209053", \
+            "0.0193131, 0.0172786, 0.0126272, 0.00215877, -0.0211221", \
+            "0.0192893, 0.0172573, 0.0126124, 0.00215476, -0.0211165", \
+            "0.0200629, 0.0180344, 0.0133969, 0.0029506, -0.0203121" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.14288, 0.147207, 0.157072, 0.180624, 0.231306", \
-            "0.160009, 0.164323, 0.17417, 0.197679, 0.248341", \
-            "0.204626, 0.208919, 0.218701, 0.242031, 0.292514", \
-            "0.305641, 0.309736, 0.318904, 0.340412, 0.390827", \
-            "0.456927, 0.461027, 0.469987, 0.489017, 0.534957" \
+            "0.152934, 0.156586, 0.165147, 0.187525, 0.234196", \
+            "0.170208, 0.173859, 0.182414, 0.20479, 0.251448", \
+            "0.214335, 0.217892, 0.226334, 0.248488, 0.295049", \
+            "0.308496, 0.311956, 0.319942, 0.340575, 0.38769", \
+            "0.447317, 0.451017, 0.458947, 0.477327, 0.524807" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.077003, 0.083628, 0.097087, 0.12263, 0.195293", \
-            "0.076995, 0.083657, 0.097122, 0.122686, 0.195333", \
-            "0.076485, 0.083257, 0.096936, 0.122708, 0.195432", \
-            "0.079411, 0.086614, 0.101591, 0.126766, 0.19717", \
-            "0.09185, 0.09561, 0.10889, 0.14183, 0.20431" \
+            "0.049148, 0.057042, 0.071189, 0.097571, 0.177601", \
+            "0.049118, 0.057021, 0.071175, 0.097586, 0.177608", \
+            "0.04994, 0.057643, 0.071552, 0.097745, 0.177672", \
+            "0.053866, 0.060296, 0.075713, 0.100842, 0.179057", \
+            "0.06275, 0.06596, 0.07915, 0.1112, 0.1837" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.184548, 0.18789, 0.194367, 0.206117, 0.230209", \
-            "0.202353, 0.205633, 0.212089, 0.223785, 0.247814", \
-            "0.246635, 0.249912, 0.25632, 0.26792, 0.291594", \
-            "0.349208, 0.35247, 0.358796, 0.370167, 0.392874", \
-            "0.515647, 0.518967, 0.525577, 0.537437, 0.559877" \
+            "0.158758, 0.163565, 0.173308, 0.191734, 0.231532", \
+            "0.176412, 0.181225, 0.19098, 0.209423, 0.249214", \
+            "0.220917, 0.225731, 0.235498, 0.25395, 0.29373", \
+            "0.312165, 0.316903, 0.326526, 0.344846, 0.384275", \
+            "0.450427, 0.454987, 0.464327, 0.482437, 0.520877" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.022961, 0.02434, 0.028537, 0.041899, 0.105574", \
-            "0.02296, 0.024343, 0.028526, 0.041864, 0.105385", \
-            "0.023028, 0.024361, 0.028497, 0.041555, 0.103196", \
-            "0.023932, 0.025177, 0.029022, 0.041062, 0.096675", \
-            "0.02958, 0.03064, 0.03405, 0.04472, 0.09047" \
+            "0.030154, 0.032517, 0.040358, 0.068793, 0.160181", \
+            "0.030347, 0.032693, 0.040505, 0.068884, 0.160206", \
+            "0.030664, 0.032979, 0.040712, 0.068984, 0.160225", \
+            "0.030226, 0.032655, 0.040477, 0.068146, 0.15945", \
+            "0.03109, 0.03362, 0.04136, 0.06694, 0.15708" \
           );
         }
       }
@@ -339,22 +339,22 @@ library (eph_ss_1p08V_125C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00860444, 0.00659249, 0.00200759, -0.00834441, -0.0315071", \
-            "0.00849231, 0.00648359, 0.00189833, -0.00845562, -0.0316232", \
-            "0.00833148, 0.00632909, 0.00174866, -0.00859904, -0.0317637", \
-            "0.00803098, 0.00604668, 0.00149874, -0.00880303, -0.0319306", \
-            "0.00689395, 0.00499942, 0.000619294, -0.0094419, -0.0323628" \
+            "0.0197195, 0.0176828, 0.0130247, 0.00254968, -0.020735", \
+            "0.019548, 0.0175121, 0.0128556, 0.00238032, -0.0209053", \
+            "0.0193131, 0.0172786, 0.0126272, 0.00215877, -0.0211221", \
+            "0.0192893, 0.0172573, 0.0126124, 0.00215476, -0.0211165", \
+            "0.0200629, 0.0180344, 0.0133969, 0.0029506, -0.0203121" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "-0.00191095, -0.00357728, -0.00748779, -0.0167624, -0.0388646", \
-            "-0.00203365, -0.00370908, -0.00762843, -0.0169036, -0.0390152", \
-            "-0.00317367, -0.00480551, -0.00866104, -0.0178576, -0.0399012", \
-            "-0.00737211, -0.00882664, -0.0123452, -0.0210687, -0.0427216", \
-            "-0.013845, -0.0150363, -0.0180876, -0.0261939, -0.0474068" \
+            "0.0153395, 0.0133024, 0.00864306, -0.00184761, -0.025152", \
+            "0.0151921, 0.0131506, 0.00848617, -0.00200739, -0.0253164", \
+            "0.0149916, 0.0129478, 0.00828013, -0.00221848, -0.0255323", \
+            "0.0149929, 0.0129493, 0.00828214, -0.00221256, -0.0255205", \
+            "0.0157037, 0.0136633, 0.00900201, -0.00148097, -0.0247786" \
           );
         }
       }

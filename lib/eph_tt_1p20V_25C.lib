@@ -164,15 +164,15 @@ library (eph_tt_1p20V_25C) {
     }
   }
   cell (eph_c2m_x1) {
-    area : 197.568;
-    cell_leakage_power : 2.51635e+08;
+    area : 222.97;
+    cell_leakage_power : 2.45381e+08;
     leakage_power () {
       when : "!A";
-      value : 2.51635e+08;
+      value : 2.45381e+08;
     }
     leakage_power () {
       when : "A";
-      value : 2.51635e+08;
+      value : 2.45381e+08;
     }
     pg_pin (VDD) {
       pg_type : primary_power;
@@ -192,9 +192,9 @@ library (eph_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00406726;
-      rise_capacitance : 0.00406726;
-      fall_capacitance : 0.00406726;
+      capacitance : 0.00658517;
+      rise_capacitance : 0.00658517;
+      fall_capacitance : 0.00658517;
       max_transition : 1;
     }
     pin (OUTP) {
@@ -211,44 +211,44 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.036814, 0.043253, 0.055581, 0.075807, 0.114896", \
-            "0.053093, 0.058474, 0.070085, 0.090225, 0.128942", \
-            "0.07974, 0.084127, 0.093778, 0.115386, 0.155032", \
-            "0.127638, 0.13205, 0.141605, 0.160588, 0.198703", \
-            "0.201527, 0.205847, 0.215197, 0.234177, 0.270427" \
+            "0.102006, 0.107, 0.119387, 0.137897, 0.17685", \
+            "0.119486, 0.12445, 0.136838, 0.155355, 0.194283", \
+            "0.159808, 0.164772, 0.177066, 0.195586, 0.23445", \
+            "0.227528, 0.231889, 0.243507, 0.263214, 0.301652", \
+            "0.322357, 0.326197, 0.335697, 0.357917, 0.395867" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.041959, 0.045228, 0.05495, 0.084467, 0.160222", \
-            "0.047407, 0.050375, 0.058956, 0.086983, 0.161216", \
-            "0.072242, 0.074708, 0.08065, 0.101026, 0.169729", \
-            "0.106168, 0.107924, 0.114058, 0.133462, 0.188397", \
-            "0.17338, 0.1741, 0.17652, 0.18665, 0.22849" \
+            "0.035715, 0.038521, 0.048225, 0.078396, 0.152972", \
+            "0.03575, 0.038569, 0.048259, 0.078419, 0.152992", \
+            "0.035798, 0.03864, 0.048337, 0.078536, 0.153048", \
+            "0.03848, 0.041043, 0.050082, 0.079747, 0.15395", \
+            "0.04421, 0.04628, 0.05395, 0.08192, 0.15647" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.107545, 0.111064, 0.118394, 0.133082, 0.1654", \
-            "0.123864, 0.127371, 0.134673, 0.149341, 0.181625", \
-            "0.16521, 0.168642, 0.175737, 0.190042, 0.221925", \
-            "0.244267, 0.247581, 0.254386, 0.267963, 0.297662", \
-            "0.353807, 0.357357, 0.364827, 0.379757, 0.410557" \
+            "0.102735, 0.10685, 0.114632, 0.129846, 0.16642", \
+            "0.119334, 0.123429, 0.131191, 0.146382, 0.182945", \
+            "0.159475, 0.163457, 0.171022, 0.185981, 0.22231", \
+            "0.225617, 0.229763, 0.237721, 0.253362, 0.288506", \
+            "0.314707, 0.318977, 0.327547, 0.344647, 0.379927" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.023675, 0.025962, 0.03255, 0.05381, 0.136214", \
-            "0.023625, 0.025934, 0.032513, 0.053755, 0.136068", \
-            "0.023312, 0.025642, 0.032255, 0.053142, 0.134778", \
-            "0.02663, 0.028718, 0.034615, 0.052444, 0.124157", \
-            "0.03968, 0.04177, 0.0478, 0.06491, 0.11912" \
+            "0.013268, 0.016593, 0.026122, 0.057851, 0.14553", \
+            "0.013159, 0.016499, 0.026023, 0.057759, 0.145486", \
+            "0.012325, 0.015634, 0.025134, 0.05668, 0.144869", \
+            "0.013531, 0.017154, 0.027152, 0.055663, 0.143145", \
+            "0.01525, 0.01977, 0.03137, 0.05826, 0.14071" \
           );
         }
       }
@@ -258,22 +258,22 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00281397, 0.000640823, -0.00445566, -0.0163943, -0.044224", \
-            "0.00241261, 0.000222087, -0.0048889, -0.0168249, -0.0446467", \
-            "0.000170652, -0.0019333, -0.00689039, -0.018593, -0.0462017", \
-            "-0.00425997, -0.00612068, -0.0106232, -0.0216952, -0.0488025", \
-            "-0.00897374, -0.0105813, -0.0146509, -0.0251761, -0.0519249" \
+            "0.0189198, 0.0164137, 0.0106761, -0.00225789, -0.0310112", \
+            "0.0186723, 0.0161616, 0.0104184, -0.00251553, -0.0312671", \
+            "0.0184971, 0.0159838, 0.0102377, -0.00270133, -0.0314617", \
+            "0.0189988, 0.0164841, 0.0107358, -0.00220618, -0.0309792", \
+            "0.021364, 0.0188518, 0.013111, 0.0001838, -0.0285748" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.0108401, 0.00836896, 0.00271495, -0.0100683, -0.0386784", \
-            "0.0106553, 0.00818407, 0.00252874, -0.0102567, -0.0388771", \
-            "0.0104647, 0.00799736, 0.00234795, -0.0104277, -0.0390416", \
-            "0.00992255, 0.00750633, 0.00195443, -0.01068, -0.0391717", \
-            "0.00917845, 0.00688314, 0.00155274, -0.0107725, -0.0390162" \
+            "0.0245853, 0.0220677, 0.0163184, 0.00337998, -0.0253986", \
+            "0.024293, 0.0217769, 0.0160244, 0.0030749, -0.0257315", \
+            "0.0241391, 0.0216359, 0.0159117, 0.00301422, -0.0256913", \
+            "0.0247534, 0.0222514, 0.0165295, 0.00363152, -0.0250976", \
+            "0.0273313, 0.0248368, 0.0191281, 0.00625124, -0.0224594" \
           );
         }
       }
@@ -292,44 +292,44 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.095574, 0.100158, 0.111311, 0.135017, 0.174012", \
-            "0.11203, 0.116565, 0.127669, 0.151307, 0.190272", \
-            "0.15395, 0.158299, 0.168996, 0.192425, 0.231281", \
-            "0.226146, 0.229972, 0.238693, 0.260135, 0.30253", \
-            "0.323877, 0.327757, 0.336127, 0.353807, 0.397187" \
+            "0.099157, 0.102234, 0.111119, 0.133626, 0.172333", \
+            "0.115755, 0.118823, 0.127695, 0.150144, 0.188832", \
+            "0.155878, 0.158749, 0.167203, 0.189427, 0.227995", \
+            "0.224234, 0.226795, 0.233853, 0.254372, 0.294832", \
+            "0.316067, 0.318657, 0.325167, 0.341927, 0.385927" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.067637, 0.070088, 0.077131, 0.100574, 0.170463", \
-            "0.067595, 0.070081, 0.077181, 0.100651, 0.17055", \
-            "0.068377, 0.070839, 0.077848, 0.101159, 0.171118", \
-            "0.078643, 0.08141, 0.087681, 0.107273, 0.174228", \
-            "0.08094, 0.08585, 0.10002, 0.12163, 0.17922" \
+            "0.051488, 0.05259, 0.057629, 0.083546, 0.157954", \
+            "0.051317, 0.052527, 0.057666, 0.083569, 0.157974", \
+            "0.052309, 0.053885, 0.058909, 0.084086, 0.158389", \
+            "0.052, 0.060445, 0.066954, 0.088161, 0.160978", \
+            "0.05312, 0.0572, 0.07425, 0.0966, 0.16453" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.116853, 0.119421, 0.124347, 0.133446, 0.155117", \
-            "0.133917, 0.136447, 0.141283, 0.150222, 0.171555", \
-            "0.175253, 0.177753, 0.18247, 0.191062, 0.211165", \
-            "0.25299, 0.255473, 0.260197, 0.268602, 0.28727", \
-            "0.366237, 0.368897, 0.374067, 0.383217, 0.401807" \
+            "0.103553, 0.107592, 0.115543, 0.131003, 0.169167", \
+            "0.120921, 0.124969, 0.132936, 0.14841, 0.186552", \
+            "0.161184, 0.165204, 0.173134, 0.188566, 0.226649", \
+            "0.229254, 0.233149, 0.240915, 0.256073, 0.293336", \
+            "0.324817, 0.328557, 0.336127, 0.351127, 0.386817" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.013143, 0.01452, 0.018635, 0.032269, 0.108381", \
-            "0.01311, 0.014491, 0.018553, 0.031914, 0.107068", \
-            "0.013118, 0.014409, 0.018222, 0.030558, 0.100844", \
-            "0.014642, 0.015813, 0.019245, 0.030081, 0.090659", \
-            "0.02006, 0.02104, 0.02412, 0.03391, 0.08181" \
+            "0.017967, 0.020489, 0.028684, 0.061167, 0.146927", \
+            "0.018172, 0.020675, 0.028818, 0.061211, 0.146931", \
+            "0.018055, 0.020565, 0.028701, 0.060989, 0.146805", \
+            "0.018297, 0.020811, 0.028524, 0.059152, 0.145564", \
+            "0.01969, 0.02218, 0.02947, 0.0567, 0.14317" \
           );
         }
       }
@@ -339,22 +339,22 @@ library (eph_tt_1p20V_25C) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.0108401, 0.00836896, 0.00271495, -0.0100683, -0.0386784", \
-            "0.0106553, 0.00818407, 0.00252874, -0.0102567, -0.0388771", \
-            "0.0104647, 0.00799736, 0.00234795, -0.0104277, -0.0390416", \
-            "0.00992255, 0.00750633, 0.00195443, -0.01068, -0.0391717", \
-            "0.00917845, 0.00688314, 0.00155274, -0.0107725, -0.0390162" \
+            "0.0245853, 0.0220677, 0.0163184, 0.00337998, -0.0253986", \
+            "0.024293, 0.0217769, 0.0160244, 0.0030749, -0.0257315", \
+            "0.0241391, 0.0216359, 0.0159117, 0.00301422, -0.0256913", \
+            "0.0247534, 0.0222514, 0.0165295, 0.00363152, -0.0250976", \
+            "0.0273313, 0.0248368, 0.0191281, 0.00625124, -0.0224594" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.01, 0.05, 0.15, 0.4, 1");
           index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
           values ( \
-            "0.00281397, 0.000640823, -0.00445566, -0.0163943, -0.044224", \
-            "0.00241261, 0.000222087, -0.0048889, -0.0168249, -0.0446467", \
-            "0.000170652, -0.0019333, -0.00689039, -0.018593, -0.0462017", \
-            "-0.00425997, -0.00612068, -0.0106232, -0.0216952, -0.0488025", \
-            "-0.00897374, -0.0105813, -0.0146509, -0.0251761, -0.0519249" \
+            "0.0189198, 0.0164137, 0.0106761, -0.00225789, -0.0310112", \
+            "0.0186723, 0.0161616, 0.0104184, -0.00251553, -0.0312671", \
+            "0.0184971, 0.0159838, 0.0102377, -0.00270133, -0.0314617", \
+            "0.0189988, 0.0164841, 0.0107358, -0.00220618, -0.0309792", \
+            "0.021364, 0.0188518, 0.013111, 0.0001838, -0.0285748" \
           );
         }
       }
