@@ -10,13 +10,13 @@ Timing, capacitance and leakage come from the committed Liberty of each corner, 
 
 | Width | Height | Sites | Area |
 |---|---|---|---|
-| 33.6 um | 5.88 um | 70 | 197.6 um2 |
+| 37.92 um | 5.88 um | 79 | 223 um2 |
 
 ## Pins
 
 | Pin | Direction | Use | Capacitance at tt | Capacitance at ss |
 |---|---|---|---|---|
-| A | input | signal | 4.07 fF | 3.95 fF |
+| A | input | signal | 6.59 fF | 6.35 fF |
 | OUTP | output | signal |  |  |
 | OUTN | output | signal |  |  |
 | VBN | input | signal |  |  |
@@ -29,12 +29,18 @@ Function: `OUTP = A`, `OUTN = !A`.
 
 | Device | Model | W | L | Fingers |
 |---|---|---|---|---|
-| MN1 | sg13_lv_nmos | 0.74u | 0.13u | 1 |
-| MP1 | sg13_lv_pmos | 1.12u | 0.13u | 1 |
-| MN2 | sg13_lv_nmos | 0.74u | 0.13u | 1 |
-| MP2 | sg13_lv_pmos | 1.12u | 0.13u | 1 |
-| MA | sg13_lv_nmos | 6u | 0.13u | 4 |
-| MB | sg13_lv_nmos | 6u | 0.13u | 4 |
+| MN0 | sg13_lv_nmos | 1.5u | 0.13u | 1 |
+| MP0 | sg13_lv_pmos | 2.2u | 0.13u | 2 |
+| MN1 | sg13_lv_nmos | 3u | 0.13u | 2 |
+| MP1 | sg13_lv_pmos | 1.45u | 0.13u | 1 |
+| MNT | sg13_lv_nmos | 1.5u | 0.13u | 1 |
+| MPT | sg13_lv_pmos | 1.12u | 0.13u | 1 |
+| MN2 | sg13_lv_nmos | 1.4u | 0.13u | 1 |
+| MP2 | sg13_lv_pmos | 2.9u | 0.13u | 2 |
+| MN3 | sg13_lv_nmos | 1.4u | 0.13u | 1 |
+| MP3 | sg13_lv_pmos | 2.9u | 0.13u | 2 |
+| MA | sg13_lv_nmos | 3u | 0.13u | 2 |
+| MB | sg13_lv_nmos | 3u | 0.13u | 2 |
 | XRLN | rppd | 0.5u | 2.6u | 1 |
 | XRLP | rppd | 0.5u | 2.6u | 1 |
 | MT1 | sg13_lv_nmos | 12u | 0.13u | 8 |
@@ -52,35 +58,36 @@ Delays and output transitions at 0.05 ns input slew, in ps.
 
 | Corner | Arc | Table | 4 fF | 12 fF | 30 fF |
 |---|---|---|---|---|---|
-| tt | A to OUTP | cell_rise | 58.5 | 70.1 | 90.2 |
-| tt | A to OUTP | cell_fall | 127.4 | 134.7 | 149.3 |
-| tt | A to OUTP | rise_transition | 50.4 | 59.0 | 87.0 |
-| tt | A to OUTP | fall_transition | 25.9 | 32.5 | 53.8 |
-| tt | A to OUTN | cell_rise | 116.6 | 127.7 | 151.3 |
-| tt | A to OUTN | cell_fall | 136.4 | 141.3 | 150.2 |
-| tt | A to OUTN | rise_transition | 70.1 | 77.2 | 100.7 |
-| tt | A to OUTN | fall_transition | 14.5 | 18.6 | 31.9 |
-| ss | A to OUTP | cell_rise | 70.1 | 82.3 | 107.5 |
-| ss | A to OUTP | cell_fall | 179.5 | 188.0 | 205.4 |
-| ss | A to OUTP | rise_transition | 60.9 | 72.8 | 101.7 |
-| ss | A to OUTP | fall_transition | 39.9 | 46.8 | 68.3 |
-| ss | A to OUTN | cell_rise | 164.3 | 174.2 | 197.7 |
-| ss | A to OUTN | cell_fall | 205.6 | 212.1 | 223.8 |
-| ss | A to OUTN | rise_transition | 83.7 | 97.1 | 122.7 |
-| ss | A to OUTN | fall_transition | 24.3 | 28.5 | 41.9 |
+| tt | A to OUTP | cell_rise | 124.5 | 136.8 | 155.4 |
+| tt | A to OUTP | cell_fall | 123.4 | 131.2 | 146.4 |
+| tt | A to OUTP | rise_transition | 38.6 | 48.3 | 78.4 |
+| tt | A to OUTP | fall_transition | 16.5 | 26.0 | 57.8 |
+| tt | A to OUTN | cell_rise | 118.8 | 127.7 | 150.1 |
+| tt | A to OUTN | cell_fall | 125.0 | 132.9 | 148.4 |
+| tt | A to OUTN | rise_transition | 52.5 | 57.7 | 83.6 |
+| tt | A to OUTN | fall_transition | 20.7 | 28.8 | 61.2 |
+| ss | A to OUTP | cell_rise | 179.7 | 190.5 | 215.8 |
+| ss | A to OUTP | cell_fall | 177.1 | 186.9 | 205.3 |
+| ss | A to OUTP | rise_transition | 50.5 | 60.2 | 90.7 |
+| ss | A to OUTP | fall_transition | 25.0 | 35.6 | 65.4 |
+| ss | A to OUTN | cell_rise | 173.9 | 182.4 | 204.8 |
+| ss | A to OUTN | cell_fall | 181.2 | 191.0 | 209.4 |
+| ss | A to OUTN | rise_transition | 57.0 | 71.2 | 97.6 |
+| ss | A to OUTN | fall_transition | 32.7 | 40.5 | 68.9 |
 
 ## Leakage
 
 | Corner | Mean | States |
 |---|---|---|
-| tt (tt, 1.2 V, 25 C) | 2.52e+08 pW | !A: 2.52e+08 pW, A: 2.52e+08 pW |
-| ss (ss, 1.08 V, 125 C) | 1.77e+08 pW | !A: 1.77e+08 pW, A: 1.77e+08 pW |
+| tt (tt, 1.2 V, 25 C) | 2.45e+08 pW | !A: 2.45e+08 pW, A: 2.45e+08 pW |
+| ss (ss, 1.08 V, 125 C) | 1.71e+08 pW | !A: 1.71e+08 pW, A: 1.71e+08 pW |
 
 ## Specification
 
 | Row | Figure | Min | Max | Unit |
 |---|---|---|---|---|
-| c2m_swing | c2m.swing_mv | 1.5 | 450 | mV |
-| c2m_swing_band | c2m.swing_mv | 200 | 450 | mV |
+| c2m_swing | c2m.swing_mv | 200 | 450 | mV |
+| c2m_skew | c2m.skew_ps |  | 30 | ps |
+| c2m_dcd | c2m.dcd_ps |  | 20 | ps |
 
 Whether each row is met stands in the last sign-off run and in `signoff/pending`.
