@@ -17,7 +17,7 @@ from char import liberty
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / "eph_tt_1p20V_25C.lib"
 SLEW, LOAD = 1, 3  # 0.05 ns and 0.03 pF
-TOLERANCE = 0.05
+TOLERANCE = 0.01
 
 
 def simulated_delays(deck, cells):
