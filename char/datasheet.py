@@ -141,7 +141,7 @@ def page(cell, corners, paths, run):
     if rows:
         lines += [f"The figures were measured by `signoff run signoff/eph.toml` (signoff {run.version}, verdict {run.verdict}) on the "
                   f"extracted cell, whose GDS hashed to {run.inputs[f'build/gds/{cell}.gds'][:12]} in that run. "
-                  "A row of a cell that is not built yet stays open in `signoff/pending`.", "",
+                  "A row that the run did not measure stays open in `signoff/pending`.", "",
                   "| Row | Limit | Least | Greatest | Status |", "|---|---|---|---|---|"]
         for row in rows:
             limit = ", ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",

@@ -151,7 +151,11 @@ them with the same or a stronger bound, so those project rows are gone.
        two, so the outputs crossed 76 ps apart at tt and 134 ps at ss, with
        the tail node down to 0.08 V.
      - serious
-     - SPLITTER_FIX
+     - A splitter of two paths of equal depth (an inverter against an
+       always-on transmission gate after a buffer, then equal final
+       inverters), each stage faster on the edge that turns its pair device
+       on, and a pair of 3 um a side. One pair device stays on through each
+       switch.
      - The c2m_skew and c2m_dcd rows, judged by ``benches/c2m.sp`` at tt
        and ss with a real eph_m2c_x1 on each output. ``tests/test_c2m_skew.py``
        compares skew_ps with the Liberty delays at the bench's slew and
@@ -160,7 +164,10 @@ them with the same or a stronger bound, so those project rows are gone.
      - eph_m2c_x1 loaded INN with 25.5 fF and INP with 9.2 fF at tt, from
        the Miller capacitance on the mirror's output side.
      - serious
-     - BALANCE_FIX
+     - Two half-size pairs with mirror loads on the two upper halves of the
+       tail stack, the second with its gates swapped, so that each input drives
+       one diode side and one output side. An equal inverter loads the second
+       half's output.
      - The m2c_input_balance row, judged by ``benches/m2c.sp`` at tt and ss.
        ``tests/test_m2c_balance.py`` compares each input's capacitance and
        the ratio with the Liberty pin capacitances. The duty-cycle rows stay

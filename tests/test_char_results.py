@@ -1,7 +1,7 @@
 import pytest
 
 from cases import char_outputs as cases
-from char import liberty, results, setup
+from char import decks, liberty, results, setup
 
 
 def test_well_formed_points_give_tables():
@@ -77,6 +77,15 @@ def test_leakage_states():
         results.leakage(deck, "STATE 0 3.7e-11\nSTATE 1 &watts\n")
     with pytest.raises(results.MeasureError, match="negative"):
         results.leakage(deck, "STATE 0 3.7e-11\nSTATE 1 -1e-12\n")
+
+
+def test_a_cell_without_inputs_has_one_static_state(monkeypatch):
+    deck = decks.leakage_deck("eph_cmlbias", {"physical": True}, cases.CORNER, "netlist.spice", ["VBN", "VDD", "VSS"])
+    assert deck.points == ((),)
+    found = results.leakage(deck, "STATE 0 4.3e-04\n")
+    monkeypatch.setattr(setup, "area_um2", lambda cell: 1.0)
+    text = "\n".join(liberty._cell("eph_cmlbias", {"physical": True}, {"leakage": found}))
+    assert "cell_leakage_power : 4.3e+08;" in text and "leakage_power ()" not in text
 
 
 def _two_arc_capacitance(first, second, monkeypatch):

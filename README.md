@@ -14,8 +14,8 @@ which is why the row is 5.88 um tall instead of the kit's 3.78 um.
 | eph_inv_x1 | inverter, A to Y | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | no | `doc/datasheets/eph_inv_x1.md` |
 | eph_tap | ptap1 and ntap1 tie, no logic | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | no | `doc/datasheets/eph_tap.md` |
 | eph_cmlbias | replica bias, VBN on Metal3 | 126 | 355.6 um2 | drc, abutment, lvs, pex, lef, original, liberty, rebuilt, and its four bias rows | no | `doc/datasheets/eph_cmlbias.md` |
-| eph_c2m_x1 | CMOS A to CML OUTP/OUTN, OUTP following A | 70 | 197.6 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, c2m_swing, c2m_swing_band, pair_spacing | no | `doc/datasheets/eph_c2m_x1.md` |
-| eph_m2c_x1 | CML INP/INN to CMOS Z, Z following INP | 71 | 200.4 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, m2c_duty, m2c_duty_mismatch, pair_spacing | no | `doc/datasheets/eph_m2c_x1.md` |
+| eph_c2m_x1 | CMOS A to CML OUTP/OUTN, OUTP following A | 79 | 223.0 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, c2m_swing, c2m_skew, c2m_dcd, pair_spacing | no | `doc/datasheets/eph_c2m_x1.md` |
+| eph_m2c_x1 | CML INP/INN to CMOS Z, Z following INP | 79 | 223.0 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, m2c_duty, m2c_duty_mismatch, m2c_input_balance, pair_spacing | no | `doc/datasheets/eph_m2c_x1.md` |
 
 The areas are those that `signoff run signoff/eph.toml` reported on the cells
 that `make cells` built. The central cells eph_cmlbias, eph_c2m_x1 and
@@ -26,6 +26,43 @@ of the plan and every check that does not pass yet are listed, with their
 reasons, in `signoff/pending`. `doc/kit_comparison.rst` sets eph_inv_x1 beside the kit's
 sg13g2_inv_1.
 
+## The CML interface cells
+
+eph_c2m_x1 drives its pair through a phase splitter with two paths of equal
+depth. A is buffered first, then one path inverts it and the other passes it
+through an always-on transmission gate, and a final inverter on each path
+drives one pair gate. Every stage is faster on the edge that turns its pair
+device on, so the rising gate is high before the falling one leaves. One pair
+device then stays on through each switch, the tail keeps its current, and both
+outputs move together. A's capacitance grew from 4.1 to 6.6 fF at tt for it.
+
+eph_m2c_x1 has two half-size pairs with PMOS current-mirror loads, each on one
+upper half of the shared tail stack. The second pair has its gates swapped, so
+each input drives one mirror's diode side and the other mirror's output side,
+and both inputs draw the same charge. The first half drives the inverters to
+Z. The second half's output, the complement, carries an equal inverter as its
+load.
+
+The table gives the figures of these rows as `signoff run signoff/eph.toml`
+measured them on the extracted cells in the CI run that `doc/ci_budget.rst`
+records. A row with PVT points gives the range over its nine points at each
+corner, and the mismatch row the range over its 20 samples.
+
+| Row | Limit | tt | ss |
+|---|---|---|---|
+| c2m_skew | at most 30 ps | 6.2 ps | 4.7 ps |
+| c2m_dcd | at most 20 ps | 3.9 ps | 5.7 ps |
+| c2m_swing | 200 to 450 mV | 260 to 343 mV | 255 to 334 mV |
+| m2c_input_balance | at most 1.2 | 1.006 | 1.009 |
+| m2c_duty | 45 to 55 % | 52.5 % | 48.5 % |
+| m2c_duty_mismatch | 40 to 60 % | 49.8 to 55.1 % | |
+
+The least tail-node voltage of eph_c2m_x1 during a transition of A is 0.37 V at
+tt and 0.28 V at ss, and 0.22 V at the lowest of all points (ss, -55 C,
+1.08 V). Each CML cell's static supply current is its `cell_leakage_power` in
+Liberty, so that a power report of a block counts it. At tt eph_c2m_x1 draws
+245 uW, eph_m2c_x1 245 uW and eph_cmlbias 431 uW.
+
 ## Views
 
 | View | Where | Made by |
@@ -35,7 +72,7 @@ sg13g2_inv_1.
 | CDL | `cells/*.cdl` | written by hand, never from the layout |
 | Liberty (tt, ss) | `lib/` | `char/`, our own ngspice runs on the netlists that `signoff extract` writes |
 | Verilog | `cells/*.v` | functional models written by hand, with `specify` delays copied from the tt Liberty by `char/specify.py` |
-| Datasheet | `doc/datasheets/` | `char/datasheet.py`, from the LEF, the Liberty, the CDL and the specification |
+| Datasheet | `doc/datasheets/` | `char/datasheet.py`, from the LEF, the Liberty, the CDL, the specification and the figures of the last `signoff run` |
 
 The row template, with every number and the rule behind it, is described in
 `doc/template.rst`. The tail stack that every CML gate shares, and the headroom
@@ -53,24 +90,39 @@ judge, and each has short tests of its own under `tests/`.
 | Cross-read (`tests/test_gds.py`) | every GDS through klayout.db and gdstk, which must agree on polygons per layer | none of its own, since both readers accept the pad fault |
 | Hardening rules 1 and 3 (`checks/hardening.py`) | every GDS and the CDL's finger counts | `tests/faults/ring_gap.patch`, an open ptap1 ring |
 | Hardening rule 4 (`checks/hardening.py`) | the GDS of every cell that takes VBN, traced from its Metal3 track | `tests/faults/bias_on_vdd.patch`, the VBN track drawn over the VDD rail |
-| Hardening rule 2 (`checks/pairs.py`) | the extracted netlist of every cell with a `*.PAIR` line in its CDL, finger by finger | none of its own yet |
+| Hardening rule 2 (`checks/pairs.py`) | every GDS traced into nets, whose pairs are found by their structure and counted against the CDL's `*.PAIR` lines and the extracted netlist, then measured drain stripe by drain stripe | none of its own yet |
 
 The bias rows of the specification are judged by our bench `benches/bias.py`,
 which signoff runs on the extracted eph_cmlbias loaded by one and by eight
 extracted eph_c2m_x1 at every PVT point. Its settling-time, phase-margin and
 knee calculations in `benches/analysis.py` have tests of their own, and
 `tests/test_bias_bench.py` compares the tail current at tt with the hand
-calculation VDD/(4 R_L). The c2m_swing row is judged by `benches/c2m.sp`, and
+calculation VDD/(4 R_L).
+
+The rows of eph_c2m_x1 are judged by `benches/c2m.sp`, which loads each output
+with one input of an extracted eph_m2c_x1. It prints the static swing, the skew
+of the two outputs on each edge of A, the rise-against-fall distortion of their
+crossing and the least tail-node voltage during a transition.
+`tests/test_c2m_skew.py` compares the skew on each edge at tt with the
+difference of the Liberty delays at the bench's slew and load.
 `tests/faults/tail_cut.patch`, which cuts the tail of eph_c2m_x1 in its
-description and its CDL alike, must fail that row. The two duty-cycle rows of
-eph_m2c_x1 are judged by `benches/m2c.sp`, and `tests/test_m2c_duty.py`
-compares its duty cycle at tt with a second measure, the share of time that Z
-spends above VDD/2. `tests/faults/m2c_swap.patch` swaps INP and INN at the
-pair of eph_m2c_x1 in its description and its CDL alike, which LVS accepts, and
-signoff's logic check must fail it. The pair_spacing row is judged by
-`checks/pairs.py`, which signoff runs as the layout bench.
-`tests/test_char_crosscheck.py` compares one delay point of each kind of cell
-with a second simulation.
+description and its CDL alike, must fail the c2m_swing row.
+
+The rows of eph_m2c_x1 are judged by `benches/m2c.sp`. It prints the duty cycle
+of Z for a 1 GHz input and the charge that each input draws over its step,
+from which it takes the input capacitance ratio. `tests/test_m2c_duty.py`
+compares the duty cycle at tt with a second measure, the share of time that Z
+spends above VDD/2, and `tests/test_m2c_balance.py` compares each input's
+capacitance and the ratio with the Liberty pin capacitances.
+`tests/faults/m2c_swap.patch` swaps INP and INN at both half pairs of
+eph_m2c_x1 in its description and its CDL alike, which LVS accepts, and
+signoff's logic check must fail it.
+
+The pair_spacing row is judged by `checks/pairs.py`, which signoff runs as the
+layout bench. `tests/test_char_crosscheck.py` compares one delay point of
+eph_inv_x1 and one of eph_c2m_x1 with a second simulation, and
+`tests/test_static_power.py` compares the static power of eph_c2m_x1 and of
+eph_cmlbias with hand calculations.
 
 The planted faults are `[[fault]]` entries of `signoff/eph.toml`, so every
 sign-off run applies each to a copy of the project and shows the check failing.
@@ -92,9 +144,10 @@ Run the tests, which first sets up the pinned Python packages of
 
 After a change to a cell description, `make update-lef` copies the rebuilt LEF
 over the committed one, and `make update-lib` does the same for the Liberty and
-renews the Verilog delays. `make datasheets`, `make compare` and
-`make tail-stack` rewrite the datasheets, the kit comparison and the tables of
-the tail-stack study. The CI job, `.ci/run`, installs the system packages it
+renews the Verilog delays. `make compare` and `make tail-stack` rewrite the
+kit comparison and the tables of the tail-stack study. `make datasheets`
+rewrites the datasheets after a `signoff run`, whose figures they quote, and
+stops if that run did not read the cells as now built. The CI job, `.ci/run`, installs the system packages it
 needs, runs both commands above and then the sign-off.
 
 ## Tools

@@ -4,7 +4,7 @@
 
 ![eph_c2m_x1 layout](eph_c2m_x1.png)
 
-Timing, capacitance and leakage come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
+Timing, capacitance and static power come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
 
 ## Size
 
@@ -75,19 +75,23 @@ Delays and output transitions at 0.05 ns input slew, in ps.
 | ss | A to OUTN | rise_transition | 57.0 | 71.2 | 97.6 |
 | ss | A to OUTN | fall_transition | 32.7 | 40.5 | 68.9 |
 
-## Leakage
+## Static power
 
-| Corner | Mean | States |
+The static power is all that the supply delivers with the inputs still, tail and bias currents included. Liberty carries it as cell_leakage_power, so that a power report of a block counts it.
+
+| Corner | Static power | By input state |
 |---|---|---|
-| tt (tt, 1.2 V, 25 C) | 2.45e+08 pW | !A: 2.45e+08 pW, A: 2.45e+08 pW |
-| ss (ss, 1.08 V, 125 C) | 1.71e+08 pW | !A: 1.71e+08 pW, A: 1.71e+08 pW |
+| tt (tt, 1.2 V, 25 C) | 245.4 uW | !A: 245.4 uW, A: 245.4 uW |
+| ss (ss, 1.08 V, 125 C) | 171.4 uW | !A: 171.4 uW, A: 171.4 uW |
 
 ## Specification
 
-| Row | Figure | Min | Max | Unit |
-|---|---|---|---|---|
-| c2m_swing | c2m.swing_mv | 200 | 450 | mV |
-| c2m_skew | c2m.skew_ps |  | 30 | ps |
-| c2m_dcd | c2m.dcd_ps |  | 20 | ps |
+The figures were measured by `signoff run signoff/eph.toml` (signoff 1.6c, verdict OPEN) on the extracted cell, whose GDS hashed to 17da798c9ff3 in that run. A row that the run did not measure stays open in `signoff/pending`.
 
-Whether each row is met stands in the last sign-off run and in `signoff/pending`.
+| Row | Limit | Least | Greatest | Status |
+|---|---|---|---|---|
+| c2m_swing | at least 200, at most 450 mV | 255.4 at ss temp=125 vdd=1.08 | 343 at tt temp=125 vdd=1.32 | met |
+| c2m_skew | at most 30 ps | 4.663 at ss | 6.201 at tt | met |
+| c2m_dcd | at most 20 ps | 3.933 at tt | 5.692 at ss | met |
+
+The least tail-node voltage during a transition of A (tail_min_v, printed by the c2m bench of the same run): tt 0.365 V, ss 0.276 V, and 0.225 V at the lowest, at ss temp=-55 vdd=1.08.

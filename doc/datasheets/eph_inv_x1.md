@@ -4,7 +4,7 @@
 
 ![eph_inv_x1 layout](eph_inv_x1.png)
 
-Timing, capacitance and leakage come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
+Timing, capacitance and static power come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
 
 ## Size
 
@@ -45,12 +45,14 @@ Delays and output transitions at 0.05 ns input slew, in ps.
 | ss | A to Y | rise_transition | 39.6 | 88.9 | 200.1 |
 | ss | A to Y | fall_transition | 31.9 | 70.8 | 159.4 |
 
-## Leakage
+## Static power
 
-| Corner | Mean | States |
+The static power is all that the supply delivers with the inputs still, tail and bias currents included. Liberty carries it as cell_leakage_power, so that a power report of a block counts it.
+
+| Corner | Static power | By input state |
 |---|---|---|
-| tt (tt, 1.2 V, 25 C) | 58 pW | !A: 37.5 pW, A: 78.5 pW |
-| ss (ss, 1.08 V, 125 C) | 303 pW | !A: 132 pW, A: 475 pW |
+| tt (tt, 1.2 V, 25 C) | 5.8e-05 uW | !A: 3.748e-05 uW, A: 7.851e-05 uW |
+| ss (ss, 1.08 V, 125 C) | 0.0003035 uW | !A: 0.0001319 uW, A: 0.000475 uW |
 
 ## Specification
 

@@ -4,7 +4,7 @@
 
 ![eph_m2c_x1 layout](eph_m2c_x1.png)
 
-Timing, capacitance and leakage come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
+Timing, capacitance and static power come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
 
 ## Size
 
@@ -75,20 +75,22 @@ Delays and output transitions at 0.05 ns input slew, in ps.
 | ss | INN to Z | rise_transition | 55.7 | 99.5 | 207.3 |
 | ss | INN to Z | fall_transition | 53.0 | 87.0 | 170.7 |
 
-## Leakage
+## Static power
 
-| Corner | Mean | States |
+The static power is all that the supply delivers with the inputs still, tail and bias currents included. Liberty carries it as cell_leakage_power, so that a power report of a block counts it.
+
+| Corner | Static power | By input state |
 |---|---|---|
-| tt (tt, 1.2 V, 25 C) | 2.45e+08 pW | !INP&INN: 2.45e+08 pW, INP&!INN: 2.45e+08 pW |
-| ss (ss, 1.08 V, 125 C) | 1.7e+08 pW | !INP&INN: 1.7e+08 pW, INP&!INN: 1.7e+08 pW |
+| tt (tt, 1.2 V, 25 C) | 245.2 uW | !INP&INN: 245.2 uW, INP&!INN: 245.2 uW |
+| ss (ss, 1.08 V, 125 C) | 170.4 uW | !INP&INN: 170.4 uW, INP&!INN: 170.4 uW |
 
 ## Specification
 
-| Row | Figure | Min | Max | Unit |
-|---|---|---|---|---|
-| m2c_duty | m2c.duty_pct | 45 | 55 | % |
-| m2c_duty_mismatch | m2c.duty_pct | 40 | 60 | % |
-| m2c_input_balance | m2c.input_cap_ratio |  | 1.2 | ratio |
-| qcrit_m2c | qcrit.m2c_min_fc | 20 |  | fC |
+The figures were measured by `signoff run signoff/eph.toml` (signoff 1.6c, verdict OPEN) on the extracted cell, whose GDS hashed to 23790f50afcc in that run. A row that the run did not measure stays open in `signoff/pending`.
 
-Whether each row is met stands in the last sign-off run and in `signoff/pending`.
+| Row | Limit | Least | Greatest | Status |
+|---|---|---|---|---|
+| m2c_duty | at least 45, at most 55 % | 48.52 at ss | 52.49 at tt | met |
+| m2c_duty_mismatch | at least 40, at most 60 % | 49.77 at tt sample 11 | 55.1 at tt sample 13 | met |
+| m2c_input_balance | at most 1.2 ratio | 1.006 at tt | 1.009 at ss | met |
+| qcrit_m2c | at least 20 fC | | | not measured |

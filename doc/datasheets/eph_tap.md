@@ -4,7 +4,7 @@
 
 ![eph_tap layout](eph_tap.png)
 
-Timing, capacitance and leakage come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
+Timing, capacitance and static power come from the committed Liberty of each corner, which `make char` writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.
 
 ## Size
 
@@ -25,9 +25,14 @@ Function: none, the cell has no logic.
 
 None: the cell holds the rings and rail contacts only.
 
-## Leakage
+## Static power
 
-None: the cell has no devices.
+The static power is all that the supply delivers with the inputs still, tail and bias currents included. Liberty carries it as cell_leakage_power, so that a power report of a block counts it.
+
+| Corner | Static power | By input state |
+|---|---|---|
+| tt (tt, 1.2 V, 25 C) | 0 uW | one state, no inputs |
+| ss (ss, 1.08 V, 125 C) | 0 uW | one state, no inputs |
 
 ## Specification
 
