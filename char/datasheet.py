@@ -1,6 +1,7 @@
 """One datasheet page per cell under doc/datasheets/, from the LEF, the Liberty
-of each corner, the CDL and the specification table, with a picture of the
-layout that KLayout renders from the built GDS."""
+of each corner, the CDL, the specification table and the figures of the last
+signoff run, with a picture of the layout that KLayout renders from the built
+GDS."""
 
 import argparse
 import os
@@ -73,7 +74,7 @@ def render(cell, png):
 def page(cell, corners, paths, run):
     width, height = setup.size_um(cell)
     lines = [f"# {cell}", "",
-             "<!-- Written by char/datasheet.py from the LEF, the Liberty, the CDL and the specification. Rebuild with make datasheets. -->", "",
+             "<!-- Written by char/datasheet.py from the LEF, the Liberty, the CDL, the specification and the last signoff run. Rebuild with make datasheets. -->", "",
              f"![{cell} layout]({cell}.png)", "",
              "Timing, capacitance and static power come from the committed Liberty of each corner, which `make char` "
              "writes from ngspice runs on the netlist that `signoff extract` gives for the built layout.", "",
@@ -157,7 +158,7 @@ def page(cell, corners, paths, run):
         lines.append("No row of the specification names this cell.")
     for bench, name, about, unit in BENCH_FIGURES.get(cell, ()):
         values = measured.bench_figure(run, bench, name)
-        least, greatest = measured.span(values)
+        least = measured.span(values)[0]
         nominal = {one.where: one.value for one in values}
         corners_text = ", ".join(f"{corner.name} {nominal[corner.name]:.3g} {unit}" for corner in corners if corner.name in nominal)
         lines += ["", f"{about} ({name}, printed by the {bench} bench of the same run): {corners_text}, "

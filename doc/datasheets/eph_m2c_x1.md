@@ -1,6 +1,6 @@
 # eph_m2c_x1
 
-<!-- Written by char/datasheet.py from the LEF, the Liberty, the CDL and the specification. Rebuild with make datasheets. -->
+<!-- Written by char/datasheet.py from the LEF, the Liberty, the CDL, the specification and the last signoff run. Rebuild with make datasheets. -->
 
 ![eph_m2c_x1 layout](eph_m2c_x1.png)
 
