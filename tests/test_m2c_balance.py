@@ -37,6 +37,7 @@ def ratios(caps):
 def test_input_cap_ratio_agrees_with_the_liberty_pin_capacitances(tmp_path):
     tables = liberty_caps_ff()
     simulated, printed_ratios = bench_caps_ff(tmp_path)
+    assert len(printed_ratios) == 2, f"the bench printed {len(printed_ratios)} ratios, not one for each edge"
     for key, value in tables.items():
         assert abs(simulated[key] / value - 1) < TOLERANCE, f"{key}: the bench gives {simulated[key]:.2f} fF, Liberty {value:.2f} fF"
     for printed, expected in zip(printed_ratios, ratios(simulated)):
