@@ -1,4 +1,4 @@
-# Written by gen/ephgen from gen/cells/eph_c2m_x1.cpp. Rebuild with make cells.
+# Written by gen/ephgen from the description of eph_c2m_x1. Rebuild with make cells.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,4 +1,4 @@
-# Written by gen/ephgen from gen/cells/eph_cmlbias.cpp. Rebuild with make cells.
+# Written by gen/ephgen from the description of eph_cmlbias. Rebuild with make cells.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

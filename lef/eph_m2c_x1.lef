@@ -1,4 +1,4 @@
-# Written by gen/ephgen from gen/cells/eph_m2c_x1.cpp. Rebuild with make cells.
+# Written by gen/ephgen from the description of eph_m2c_x1. Rebuild with make cells.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -10,7 +10,6 @@ namespace eph::cells {
 
 struct Entry {
     const char* name;
-    const char* source;  // the description's file, named in the LEF header
     BuiltCell (*build)();
 };
 

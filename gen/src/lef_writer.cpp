@@ -76,9 +76,9 @@ void site(std::ostream& out) {
 
 }  // namespace
 
-void write_cell_lef(std::ostream& out, const BuiltCell& built, const std::string& source) {
+void write_cell_lef(std::ostream& out, const BuiltCell& built) {
     const Cell& cell = built.cell;
-    out << "# Written by gen/ephgen from " << source << ". Rebuild with make cells.\n";
+    out << "# Written by gen/ephgen from the description of " << cell.name << ". Rebuild with make cells.\n";
     header(out);
     site(out);
     out << "MACRO " << cell.name << "\n";

@@ -8,6 +8,6 @@
 
 namespace eph {
 
-void write_cell_lef(std::ostream& out, const BuiltCell& built, const std::string& source);
+void write_cell_lef(std::ostream& out, const BuiltCell& built);
 
 }  // namespace eph

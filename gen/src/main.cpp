@@ -54,7 +54,7 @@ int main(int argc, char** argv) {
             const eph::BuiltCell cell = entry.build();
             eph::write_gds_file((out / "gds" / (cell.cell.name + ".gds")).string(), cell.cell, eph::sg13g2::Grid.value);
             std::ostringstream lef;
-            eph::write_cell_lef(lef, cell, entry.source);
+            eph::write_cell_lef(lef, cell);
             write_text(out / "lef" / (cell.cell.name + ".lef"), lef.str());
             std::cout << "ephgen: " << cell.cell.name << " " << eph::microns(cell.cell.width) << " x "
                       << eph::microns(cell.cell.height) << " um\n";

@@ -232,7 +232,7 @@ int main() {
     expect(throws<LayoutError>([&] { strip_pin(2 * row::track - reach + 5); }, "do not fit"), "a strip 5 nm short of the window is refused");
     {
         std::ostringstream lef;
-        write_cell_lef(lef, strip_pin(2 * row::track - reach), "probe");
+        write_cell_lef(lef, strip_pin(2 * row::track - reach));
         const std::string text = lef.str();
         const std::string port = text.substr(text.find("PIN A"), text.find("END A") - text.find("PIN A"));
         expect(port.find("RECT 0.59 0.515 0.85 2.005 ;") != std::string::npos && port.find("2.505") == std::string::npos,
@@ -248,7 +248,7 @@ int main() {
         expect(built.cell.height == row::height, std::string(entry.name) + " has the row height");
         expect(!throws<OffGrid>([&] { gds_of(built.cell); }), std::string(entry.name) + " is on the grid");
         std::ostringstream lef;
-        write_cell_lef(lef, built, entry.source);
+        write_cell_lef(lef, built);
         const std::string text = lef.str();
         const auto site = text.find("SITE eph_core\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 5.88 ;\nEND eph_core\n");
         expect(site != std::string::npos && site < text.find("MACRO "), std::string(entry.name) + "'s LEF defines its site before the macro");
