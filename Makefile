@@ -4,7 +4,7 @@ BUILD := build
 EPHGEN := $(BUILD)/gen/ephgen
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
-CHAR_INPUTS := $(wildcard char/*.py) char/cells.toml $(wildcard cells/*.cdl) signoff/eph.toml signoff/eph.limits.toml
+CHAR_INPUTS := $(wildcard char/*.py) char/kit_cells.toml $(wildcard cells/*/*.toml cells/*/*.cdl) signoff/eph.toml signoff/eph.limits.toml
 
 .PHONY: all cells char update-lef update-lib specify datasheets compare tail-stack pin-access grid-vias test test-gds check-hardening check-edges signoff clean FORCE
 

@@ -11,7 +11,7 @@ from char import decks, liberty, results, runner, setup
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m char")
-    parser.add_argument("--cells", nargs="*", help="cells of char/cells.toml (default: all of ours)")
+    parser.add_argument("--cells", nargs="*", help="cells of the library or of char/kit_cells.toml (default: all of ours)")
     parser.add_argument("--corners", nargs="*", help="corners of the sign-off configuration (default: all)")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once, one thread each")
     parser.add_argument("--netlists", default=str(setup.ROOT / "build" / "extracted"))
@@ -23,7 +23,7 @@ def main(argv=None):
     names = args.cells or [name for name, entry in described.items() if not entry.get("kit")]
     unknown = [name for name in names if name not in described]
     if unknown:
-        parser.error(f"not in char/cells.toml: {', '.join(unknown)}")
+        parser.error(f"neither in the library nor in char/kit_cells.toml: {', '.join(unknown)}")
     corners = [corner for corner in setup.corners() if not args.corners or corner.name in args.corners]
     if not corners or (args.corners and len(corners) != len(args.corners)):
         parser.error("a corner asked for is not in the sign-off configuration")

@@ -38,7 +38,7 @@ def lef_pins(cell):
 
 def devices(cell):
     from checks import cdl
-    return cdl.devices(setup.ROOT / "cells" / f"{cell}.cdl", cell)
+    return cdl.devices(setup.ROOT / "cells" / cell / f"{cell}.cdl", cell)
 
 
 def spec_rows(cell):

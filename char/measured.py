@@ -76,7 +76,7 @@ def digest(path):
 
 def check_cell(run, cell, root=setup.ROOT):
     """Fails unless the run read the cell's present GDS and CDL."""
-    for relative in (f"build/gds/{cell}.gds", f"cells/{cell}.cdl"):
+    for relative in (f"build/gds/{cell}.gds", f"cells/{cell}/{cell}.cdl"):
         path = Path(root) / relative
         if not path.is_file():
             raise MeasuredError(f"no {path}")

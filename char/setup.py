@@ -9,7 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "eph.toml"
-CELLS = Path(__file__).resolve().parent / "cells.toml"
+CELLS = ROOT / "cells"
+KIT_CELLS = Path(__file__).resolve().parent / "kit_cells.toml"
 
 # Delay and slew grid: 5 input slews (ns) by 5 loads (pF). The second slew is
 # the one at which pin capacitance is taken, as signoff takes it.
@@ -67,12 +68,24 @@ def corner(name, path=CONFIG):
     return found[0]
 
 
-def cells(path=CELLS, config=CONFIG):
-    """char/'s cell descriptions, with the fixture, input levels and legal states of the sign-off configuration."""
-    described = tomllib.loads(Path(path).read_text())
+def cells(config=CONFIG, folder=CELLS, kit=KIT_CELLS):
+    """char/'s cell descriptions, with the fixture, input levels and legal states of the sign-off configuration.
+    Each cell of the configuration's [library] describes itself in NAME.toml of its folder, and the kit cells
+    of the comparison follow, marked kit."""
+    listed = tomllib.loads(Path(config).read_text()).get("library", {}).get("cells", [])
+    if not listed:
+        raise ValueError(f"{config} lists no cell")
+    described = {}
+    for name in listed:
+        path = Path(folder) / name / f"{name}.toml"
+        if not path.is_file():
+            raise ValueError(f"{path}: no such file, and every listed cell needs one")
+        described[name] = _description(path)
+    for name, description in _description(kit).items():
+        described[name] = {**description, "kit": True}
     unsettled = [name for name, description in described.items() if not isinstance(description.get("dont_use"), bool)]
     if unsettled:
-        raise ValueError(f"{path}: {', '.join(unsettled)} must say dont_use = true or false")
+        raise ValueError(f"{', '.join(unsettled)} must say dont_use = true or false")
     for entry in tomllib.loads(Path(config).read_text()).get("cell", []):
         description = described.get(entry["name"])
         if description is None:
@@ -86,6 +99,13 @@ def cells(path=CELLS, config=CONFIG):
         if "legal" in entry:
             description["complements"] = complements(entry["legal"])
     return described
+
+
+def _description(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def level(expression, vdd):

@@ -51,7 +51,7 @@ def main(argv=None):
     for cell, description in setup.cells().items():
         if description.get("physical") or description.get("kit"):
             continue
-        model = setup.ROOT / "cells" / f"{cell}.v"
+        model = setup.ROOT / "cells" / cell / f"{cell}.v"
         specify = block(cell, args.liberty)
         text = model.read_text()
         new = updated(text, specify)

@@ -49,3 +49,32 @@ def read_gds(path, error):
     if top is None:
         raise error(f"{path}: no single top cell")
     return layout, top
+
+
+VIEWS = (".cpp", ".cdl", ".v", ".toml")
+
+
+def folder_faults(listed, generated, folder=ROOT / "cells"):
+    """Faults between the configured list of cells, the folders under cells/ and the cells that the generator
+    builds: every listed cell has one folder with its four files, and nothing else is there or built."""
+    faults = []
+    folder = Path(folder)
+    if not folder.is_dir():
+        return [f"{folder}: no such folder"]
+    present = sorted(path.name for path in folder.iterdir())
+    for name in present:
+        if name not in listed:
+            faults.append(f"{folder / name} is not in the configured list of cells")
+    for name in listed:
+        for view in VIEWS:
+            path = folder / name / f"{name}{view}"
+            if not path.is_file():
+                faults.append(f"{path}: no such file")
+        if name not in generated:
+            faults.append(f"the generator builds no {name}")
+    for name in generated:
+        if name not in listed:
+            faults.append(f"the generator builds {name}, which is not in the configured list of cells")
+    if len(set(listed)) != len(listed):
+        faults.append("the configured list of cells names a cell twice")
+    return faults

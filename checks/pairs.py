@@ -507,7 +507,10 @@ def check_cell(cell, netlist=None, limit=None, gds=None, schematic=None):
         raise PairError(f"{cell}: no GDS at {gds}")
     lines, reference = pair_lines(schematic, cell)
     fingers, named = gds_fingers(gds), gds_labels(gds)
-    extracted = netlist_fingers(netlist, cell) if netlist is not None else None
+    # A cell with no pair line may stay out of the bench's netlist, and is then judged on its GDS alone
+    extracted = None
+    if netlist is not None and (lines or re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", _read_text(netlist, "netlist"))):
+        extracted = netlist_fingers(netlist, cell)
     faults = []
 
     # Counts by structure

@@ -164,6 +164,26 @@ library (eph_tt_1p20V_25C) {
       voltage_name : VSS;
     }
   }
+  cell (eph_cmlbias) {
+    area : 355.622;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 4.30721e+08;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (VBN) {
+      direction : output;
+      is_analog : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+  }
   cell (eph_c2m_x1) {
     area : 222.97;
     dont_use : true;
@@ -560,26 +580,6 @@ library (eph_tt_1p20V_25C) {
           );
         }
       }
-    }
-  }
-  cell (eph_cmlbias) {
-    area : 355.622;
-    dont_touch : true;
-    dont_use : true;
-    cell_leakage_power : 4.30721e+08;
-    pg_pin (VDD) {
-      pg_type : primary_power;
-      voltage_name : VDD;
-    }
-    pg_pin (VSS) {
-      pg_type : primary_ground;
-      voltage_name : VSS;
-    }
-    pin (VBN) {
-      direction : output;
-      is_analog : true;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
     }
   }
 }

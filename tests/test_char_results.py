@@ -173,14 +173,35 @@ def test_cells_take_levels_legal_states_and_fixture_from_the_configuration():
     assert described["fixture_cells"] == ["eph_cmlbias"]
 
 
+def _library(tmp_path, description, kit="[sg13g2_inv_1]\ndont_use = false\n"):
+    """A configuration that lists eph_inv_x1, its folder with the description given, and a kit file."""
+    (tmp_path / "eph.toml").write_text('[library]\ncells = ["eph_inv_x1"]\n')
+    if description is not None:
+        (tmp_path / "cells" / "eph_inv_x1").mkdir(parents=True, exist_ok=True)
+        (tmp_path / "cells" / "eph_inv_x1" / "eph_inv_x1.toml").write_text(description)
+    (tmp_path / "kit.toml").write_text(kit)
+    return {"config": tmp_path / "eph.toml", "folder": tmp_path / "cells", "kit": tmp_path / "kit.toml"}
+
+
 def test_every_cell_must_settle_dont_use(tmp_path):
-    path = tmp_path / "cells.toml"
     for entry in ("", "dont_use = \"yes\"\n", "dont_use = 1\n"):
-        path.write_text(f"[eph_inv_x1]\n{entry}inputs = [\"A\"]\n")
         with pytest.raises(ValueError, match="eph_inv_x1 must say dont_use"):
-            setup.cells(path)
-    path.write_text("[eph_inv_x1]\ndont_use = false\n")
-    assert setup.cells(path)["eph_inv_x1"]["dont_use"] is False
+            setup.cells(**_library(tmp_path, f"{entry}inputs = [\"A\"]\n"))
+    with pytest.raises(ValueError, match="sg13g2_inv_1 must say dont_use"):
+        setup.cells(**_library(tmp_path, "dont_use = false\n", kit="[sg13g2_inv_1]\ninputs = [\"A\"]\n"))
+    described = setup.cells(**_library(tmp_path, "dont_use = false\n"))
+    assert described["eph_inv_x1"]["dont_use"] is False and not described["eph_inv_x1"].get("kit")
+    assert described["sg13g2_inv_1"]["kit"] is True
+
+
+def test_a_listed_cell_without_its_description_fails(tmp_path):
+    with pytest.raises(ValueError, match="eph_inv_x1.toml: no such file"):
+        setup.cells(**_library(tmp_path, None))
+    with pytest.raises(ValueError, match="eph_inv_x1.toml"):
+        setup.cells(**_library(tmp_path, "dont_use = fals\n"))
+    (tmp_path / "eph.toml").write_text("[library]\ncells = []\n")
+    with pytest.raises(ValueError, match="lists no cell"):
+        setup.cells(config=tmp_path / "eph.toml", folder=tmp_path / "cells", kit=tmp_path / "kit.toml")
 
 
 def test_dont_use_and_dont_touch_are_apart(monkeypatch):

@@ -240,6 +240,17 @@ def test_missing_or_garbled_netlist_fails(tmp_path):
             pairs.check_cell("eph_cmlbias", garbled)
 
 
+def test_only_a_cell_without_pairs_may_stay_out_of_the_netlist(tmp_path):
+    netlist = tmp_path / "others.spice"
+    netlist.write_text(extracted("eph_cmlbias").read_text())
+    found, faults = pairs.check_cell("eph_inv_x1", netlist)
+    assert (found, faults) == (None, [])
+    with pytest.raises(pairs.PairError, match="no .subckt eph_c2m_x1"):
+        pairs.check_cell("eph_c2m_x1", netlist)
+    with pytest.raises(pairs.PairError, match="no such netlist"):
+        pairs.check_cell("eph_inv_x1", tmp_path / "absent.spice")
+
+
 def test_a_missing_netlist_fails_the_run_with_its_name(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         pairs.main(["eph_cmlbias", "--netlist", str(tmp_path / "absent.spice")])

@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "../cells/cells.hpp"
+#include "library.hpp"
 #include "gds_writer.hpp"
 #include "lef_writer.hpp"
 

@@ -7,8 +7,8 @@
 #include <string>
 #include <vector>
 
-#include "../cells/cells.hpp"
-#include "../cells/parts.hpp"
+#include "../src/library.hpp"
+#include "../src/parts.hpp"
 #include "../src/gds_writer.hpp"
 #include "../src/lef_writer.hpp"
 

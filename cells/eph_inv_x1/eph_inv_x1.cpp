@@ -1,5 +1,5 @@
 // Inverter, one NMOS and one PMOS finger
-#include "cells.hpp"
+#include "library.hpp"
 #include "parts.hpp"
 
 namespace eph::cells {
@@ -16,5 +16,9 @@ BuiltCell eph_inv_x1() {
     cell.pin("Y", strips.output);
     return cell.finish();
 }
+
+namespace {
+const Registered registered{"eph_inv_x1", eph_inv_x1};
+}  // namespace
 
 }  // namespace eph::cells

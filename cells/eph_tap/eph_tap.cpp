@@ -1,5 +1,5 @@
 // Well and substrate tie: the template's rings and rail contacts, no devices
-#include "cells.hpp"
+#include "library.hpp"
 
 namespace eph::cells {
 
@@ -9,5 +9,9 @@ BuiltCell eph_tap() {
     cell.port("VSS", Direction::inout, Use::ground);
     return cell.finish();
 }
+
+namespace {
+const Registered registered{"eph_tap", eph_tap};
+}  // namespace
 
 }  // namespace eph::cells

@@ -4,7 +4,7 @@
 // before the falling one leaves and one pair device stays on through each
 // switch. VBN enters on the template's Metal3 track and passes four rppd units
 // and a MOS capacitor, the cell's local filter, before it reaches the tail gates.
-#include "cells.hpp"
+#include "library.hpp"
 #include "parts.hpp"
 
 namespace eph::cells {
@@ -140,5 +140,9 @@ BuiltCell eph_c2m_x1() {
     for (Nm x : {3830, 10860, 15820, 21320, 26820, 32820}) cell.tie_contact(x, Channel::p);
     return cell.finish();
 }
+
+namespace {
+const Registered registered{"eph_c2m_x1", eph_c2m_x1};
+}  // namespace
 
 }  // namespace eph::cells

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "../src/layout.hpp"
+#include "layout.hpp"
 
 namespace eph::cells {
 

@@ -7,7 +7,7 @@
 #include <algorithm>
 #include <utility>
 
-#include "cells.hpp"
+#include "library.hpp"
 #include "parts.hpp"
 
 namespace eph::cells {
@@ -180,5 +180,9 @@ BuiltCell eph_m2c_x1() {
     for (Nm x : {Nm{3785}, Nm{12300}, stack + 150, stack + 5950, stack + 11750, stack + 17750}) cell.tie_contact(x, Channel::p);
     return cell.finish();
 }
+
+namespace {
+const Registered registered{"eph_m2c_x1", eph_m2c_x1};
+}  // namespace
 
 }  // namespace eph::cells

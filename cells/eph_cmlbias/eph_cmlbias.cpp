@@ -6,7 +6,7 @@
 // VBN, so the replica drops VDD/4. The amplifier's tail is fed by resistors
 // into a diode and is always on, and a MOS capacitor on VBN sets the loop's
 // dominant pole.
-#include "cells.hpp"
+#include "library.hpp"
 #include "parts.hpp"
 
 namespace eph::cells {
@@ -238,5 +238,9 @@ BuiltCell eph_cmlbias() {
     for (Nm x : {4630, 11910, 19190, 26470, 33750, 38600, 44980, 53200}) cell.tie_contact(x, Channel::p);
     return cell.finish();
 }
+
+namespace {
+const Registered registered{"eph_cmlbias", eph_cmlbias};
+}  // namespace
 
 }  // namespace eph::cells

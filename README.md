@@ -69,10 +69,17 @@ Liberty, so that a power report of a block counts it. At tt eph_c2m_x1 draws
 |---|---|---|
 | GDS | `build/gds/`, not committed | `gen/` (C++), our own stream writer |
 | LEF | `lef/` | `gen/`, from the same geometry; each file carries the site `eph_core` |
-| CDL | `cells/*.cdl` | written by hand, never from the layout |
+| Cell description | `cells/NAME/NAME.cpp` | written by hand, built by `gen/` |
+| CDL | `cells/NAME/NAME.cdl` | written by hand, never from the layout |
 | Liberty (tt, ss) | `lib/` | `char/`, our own ngspice runs on the netlists that `signoff extract` writes |
-| Verilog | `cells/*.v` | functional models written by hand, with `specify` delays copied from the tt Liberty by `char/specify.py` |
+| Verilog | `cells/NAME/NAME.v` | functional models written by hand, with `specify` delays copied from the tt Liberty by `char/specify.py` |
 | Datasheet | `doc/datasheets/` | `char/datasheet.py`, from the LEF, the Liberty, the CDL, the specification and the figures of the last `signoff run` |
+
+Each cell keeps its own files together in one folder, `cells/NAME/`, as the
+description, the CDL, the Verilog model and `NAME.toml`, which tells char/ the
+cell's pins, logic function, arcs and whether synthesis may pick it. The
+generator, the row template and the parts that several cells share lie in
+`gen/`.
 
 The row template, with every number and the rule behind it, is described in
 `doc/template.rst`. The tail stack that every CML gate shares, and the headroom
@@ -118,7 +125,7 @@ held a cell without its own ties would have to keep to 20 um, and then
 eph_cmlbias would not fit.
 
 Our Liberty marks eph_c2m_x1, eph_m2c_x1, eph_cmlbias and eph_tap dont_use,
-and eph_inv_x1 stays usable. Each cell states the choice in `char/cells.toml`,
+and eph_inv_x1 stays usable. Each cell states the choice in its `NAME.toml`,
 and char/ refuses a cell that leaves it out. The CML cells take VBN as an input
 with no timing arc, on which Yosys's abc stops, so place them in the netlist by
 hand. abc needs more than one usable gate class, so map with the kit's Liberty
@@ -138,7 +145,7 @@ judge, and each has short tests of its own under `tests/`.
 | Cross-read (`tests/test_gds.py`) | every GDS through klayout.db and gdstk, which must agree on polygons per layer | none of its own, since both readers accept the pad fault, an element without ENDEL and a TEXT of three points |
 | Hardening rules 1 and 3 (`checks/hardening.py`) | every GDS and the CDL's finger counts, with a ring closed only where its sides overlap or share an edge, never at a single corner point | `tests/faults/ring_gap.patch`, an open ptap1 ring |
 | Hardening rule 4 (`checks/hardening.py`) | the GDS of every cell that takes VBN, with its Metal3 track measured against the table in the Bias track section of the Row template document, and VBN traced from the labelled shape through every metal and via of the kit up to TopMetal2, listing every fault | `tests/faults/bias_on_vdd.patch`, the VBN track drawn next to the VDD rail, off its template track |
-| Hardening rule 2 (`checks/pairs.py`) | every GDS traced into nets and gates, where each `*.PAIR` line of the CDL is matched to the two devices whose tail, gates and drains connect as the CDL's nets do, and each drain stripe beside a device's own gates is measured to the nearest of its partner, and the extracted netlist that signoff gives, which must hold the same devices between the CDL's nets by name | none of its own yet |
+| Hardening rule 2 (`checks/pairs.py`) | every GDS traced into nets and gates, where each `*.PAIR` line of the CDL is matched to the two devices whose tail, gates and drains connect as the CDL's nets do, and each drain stripe beside a device's own gates is measured to the nearest of its partner, and the extracted netlist that signoff gives of every cell with pairs, which must hold the same devices between the CDL's nets by name | none of its own yet |
 | Cell edges (`checks/cell_edges.py`) | every configured cell's GDS and its LEF SIZE, failing any via or metal past the top or bottom edge other than the Metal1 rails | `tests/faults/via_past_edge.patch`, a Via1 on the VDD rail past the top edge |
 
 The bias rows of the specification are judged by our bench `benches/bias.py`,
@@ -204,6 +211,17 @@ kit comparison and the tables of the tail-stack study. `make datasheets`
 rewrites the datasheets after a `signoff run`, whose figures they quote, and
 stops if that run did not read the cells as now built. The CI job, `.ci/run`, installs the system packages it
 needs, runs both commands above and then the sign-off.
+
+## Adding a cell
+
+A new cell is a folder and a line. Make `cells/NAME/` with its description,
+CDL, Verilog model and `NAME.toml`, and add NAME to `cells` under `[library]`
+in `signoff/eph.toml`. The generator builds every description under `cells/`,
+char/ characterises every listed cell, and `tests/test_library_folders.py`
+fails if the folders, the list and the generator's cells disagree. A CML cell
+also needs a `[[cell]]` entry in `signoff/eph.toml` for its input levels and
+bias fixture, and a cell with `*.PAIR` lines joins the cells of the layout
+bench there, so that rule 2 is checked on its extracted netlist too.
 
 ## Tools
 
