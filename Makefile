@@ -47,11 +47,15 @@ specify: $(VENV)/ready
 datasheets: cells $(VENV)/ready
 	$(PYTHON) -m char.datasheet
 
-# eph_inv_x1 beside the kit's sg13g2_inv_1, both through char/ at tt
+# Each CMOS row cell beside its nearest kit cell, both through char/ at tt.
+# PAIRS names some of our cells to compare only those; every kit cell is
+# characterised all the same, and a cell of ours that is not built fails.
+KIT_CELLS := $(shell sed -n 's/^\[\(.*\)\]$$/\1/p' char/kit_cells.toml)
+
 compare: char
-	signoff extract signoff/eph.toml sg13g2_inv_1
-	$(PYTHON) -m char --cells sg13g2_inv_1 --corners tt --out $(BUILD)/compare --prefix kit
-	$(PYTHON) -m char.compare
+	signoff extract signoff/eph.toml $(KIT_CELLS)
+	$(PYTHON) -m char --cells $(KIT_CELLS) --corners tt --out $(BUILD)/compare --prefix kit
+	$(PYTHON) -m char.compare $(if $(PAIRS),--pairs $(PAIRS))
 
 # The tail-stack study's tables, from the extracted eph_cmlbias
 tail-stack: char
