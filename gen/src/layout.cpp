@@ -265,6 +265,30 @@ void CellBuilder::check_region(const Mos& d, const Rect& activ, const std::vecto
 }
 
 PlacedMos CellBuilder::mos(const Mos& d) {
+    return place(d, false);
+}
+
+std::vector<PlacedMos> CellBuilder::chain(const std::vector<Mos>& devices) {
+    if (devices.empty()) throw LayoutError(built_.cell.name + ": a chain of no device");
+    const Nm column_span = 2 * Cntc.value + Cnta.value;
+    std::vector<PlacedMos> placed;
+    for (std::size_t k = 0; k < devices.size(); ++k) {
+        Mos d = devices[k];
+        if (k > 0) {
+            const Mos& before = devices[k - 1];
+            const std::string& shared = before.fingers % 2 ? before.drain : before.source;
+            if (d.channel != before.channel || d.width != before.width || d.y != before.y)
+                throw LayoutError(built_.cell.name + ": " + d.name + " differs from " + before.name + " in channel, width or height");
+            if (d.source != shared)
+                throw LayoutError(built_.cell.name + ": " + d.name + " would share the column of " + shared + " as its source " + d.source);
+            d.x = placed.back().activ.x1 - column_span;
+        }
+        placed.push_back(place(d, k > 0));
+    }
+    return placed;
+}
+
+PlacedMos CellBuilder::place(const Mos& d, bool shares_first_column) {
     if (d.fingers < 1) throw LayoutError(built_.cell.name + ": " + d.name + " has no finger");
     if (d.length < Gata.value) throw LayoutError(built_.cell.name + ": " + d.name + " is shorter than " + Gata.name);
     if (d.width < 2 * Cntc.value + Cnta.value) throw LayoutError(built_.cell.name + ": " + d.name + " is too narrow for a contact (Cnt.c)");
@@ -303,16 +327,21 @@ PlacedMos CellBuilder::mos(const Mos& d) {
 
     // Source and drain columns, each under a Metal1 strip with end caps
     built_.gate_area_nm2[d.gate] += d.fingers * d.width * d.length;
+    // A shared first column is drawn by the device before, which counts its
+    // diffusion up to its own Activ edge, so only the rest is counted here
     for (std::size_t i = 0; i < columns.size(); ++i) {
         const std::string& net = i % 2 ? d.drain : d.source;
-        const Nm left = i == 0 ? placed.activ.x0 : placed.gates[i - 1].x1;
+        const bool shared = i == 0 && shares_first_column;
+        const Nm left = i == 0 ? placed.activ.x0 + (shared ? 2 * Cntc.value + Cnta.value : 0) : placed.gates[i - 1].x1;
         const Nm right = i == columns.size() - 1 ? placed.activ.x1 : placed.gates[i].x0;
         built_.diffusion_area_nm2[net] += (right - left) * d.width;
         const auto contacts = contact_column(columns[i], d.y, d.y + d.width);
-        for (const Rect& contact : contacts) c.add(Cont, contact, net);
         const Rect strip{columns[i] - column_metal_margin, contacts.front().y0 - M1c1.value, columns[i] + Cnta.value + column_metal_margin,
                          contacts.back().y1 + M1c1.value};
-        metal(Metal1, strip, net);
+        if (!shared) {
+            for (const Rect& contact : contacts) c.add(Cont, contact, net);
+            metal(Metal1, strip, net);
+        }
         (i % 2 ? placed.drain_metal : placed.source_metal).push_back(strip);
     }
 

@@ -109,6 +109,11 @@ public:
 
     void port(const std::string& name, Direction direction, Use use);
     PlacedMos mos(const Mos& device);
+    // Devices of one channel and width in one Activ strip, left to right. Each
+    // device after the first starts on the last column of the one before, which
+    // must be its source net, and keeps its own poly bar and gate contact. Only
+    // the first device's x is used.
+    std::vector<PlacedMos> chain(const std::vector<Mos>& devices);
     PlacedPair pair(const Pair& pair);
     PlacedResistor resistor(const Resistor& resistor);
     void metal(const Layer& layer, const Rect& rect, const std::string& net);
@@ -134,6 +139,7 @@ public:
 
 private:
     void frame();
+    PlacedMos place(const Mos& device, bool shares_first_column);
     void check_region(const Mos& device, const Rect& activ, const std::vector<Rect>& gates, const Rect& poly_bar) const;
 
     BuiltCell built_;

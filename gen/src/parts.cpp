@@ -38,8 +38,8 @@ Nm gate_centre(Nm x, Nm length, int gate) {
 InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const std::string& output, const std::string& name,
                         Nm n_width, Nm p_width, int n_fingers, int p_fingers) {
     using namespace row;
-    if (n_fingers < 1 || n_fingers > 2 || p_fingers < 1 || p_fingers > 2)
-        throw LayoutError("inverter " + name + ": one or two fingers a device, so that its drain stays on the output track");
+    if (n_fingers < 1 || n_fingers > 4 || p_fingers < 1 || p_fingers > 4)
+        throw LayoutError("inverter " + name + ": one to four fingers a device");
     const Nm input_track = x + metal2_track_offset + 1 * metal2_track_pitch;
     const Nm output_track = x + metal2_track_offset + 2 * metal2_track_pitch;
 
@@ -55,8 +55,20 @@ InverterStrips inverter(CellBuilder& cell, Nm x, const std::string& input, const
 
     // Strips 0.26 um wide on their tracks
     const Nm half = 130;
-    return {{input_track - half, n.gate_metal.y0, input_track + half, p.gate_metal.y1},
-            {output_track - half, n.drain_metal.front().y0, output_track + half, p.drain_metal.front().y1}};
+    const InverterStrips strips{{input_track - half, n.gate_metal.y0, input_track + half, p.gate_metal.y1},
+                                {output_track - half, n.drain_metal.front().y0, output_track + half, p.drain_metal.front().y1}};
+
+    // Second drains: the column runs on to the gate pad's row and joins the output strip there,
+    // clear of the source column between, which stops M1.b short of that row
+    for (const PlacedMos* device : {&n, &p}) {
+        const Rect& pad = device->gate_metal;
+        for (std::size_t i = 1; i < device->drain_metal.size(); ++i) {
+            const Rect& column = device->drain_metal[i];
+            cell.metal(sg13g2::Metal1, span(column, {column.x0, pad.y0, column.x1, pad.y1}), output);
+            cell.metal(sg13g2::Metal1, {strips.output.x0, pad.y0, column.x1, pad.y1}, output);
+        }
+    }
+    return strips;
 }
 
 namespace {

@@ -36,13 +36,16 @@ void to_rail(CellBuilder& cell, const Rect& column, Nm rail_y, const std::string
 // Centre of gate number gate, counted from 0, of a device placed at x
 Nm gate_centre(Nm x, Nm length, int gate);
 
-// Static inverter of four sites whose left cell edge is at x: one NMOS and one
-// PMOS finger of L 0.13 um, 0.74 and 1.12 um wide unless given, sources to the
-// rails. The input strip joins both gate
-// contacts on the Metal2 track 0.72 um from x, and the output strip both
-// drains on the track at 1.2 um. The caller draws the two strips, as pins or
-// as wires. A device of two fingers, each of the given width, keeps its one
-// drain on the output track and takes a second source column 1.71 um from x.
+// Static inverter whose left cell edge is at x: one NMOS and one PMOS finger of
+// L 0.13 um, 0.74 and 1.12 um wide unless given, sources to the rails, in four
+// sites. The input strip joins both gate contacts on the Metal2 track 0.72 um
+// from x, and the output strip both drains on the track at 1.2 um. The caller
+// draws the two strips, as pins or as wires. A device of two fingers, each of
+// the given width, keeps its one drain on the output track and takes a second
+// source column 1.71 um from x. Three or four fingers add a drain column
+// 2.22 um from x, joined to the output strip in Metal1 on the row of the
+// device's gate pad, and four a third source column 2.73 um from x. Four
+// fingers need seven sites.
 struct InverterStrips {
     Rect input;
     Rect output;

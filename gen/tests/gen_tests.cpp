@@ -5,6 +5,7 @@
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "../src/library.hpp"
@@ -149,6 +150,51 @@ int main() {
     };
     expect(!throws<LayoutError>([&] { strap_above_top(0); }), "a strap whose via ends at the column's top is placed");
     expect(throws<LayoutError>([&] { strap_above_top(5); }, "misses a column"), "a strap 5 nm above the column is refused");
+
+    // Chains: a device starts on the last column of the one before, which is drawn once,
+    // and a device whose source is not that column's net is refused
+    auto nmos_chain = [](const std::string& second_source) {
+        CellBuilder cell("probe", 6);
+        const auto placed = cell.chain({{"MN1", Channel::n, "X", "an", "VSS", 740, 130, 2, 540, 480, 720},
+                                        {"MN0", Channel::n, "an", "A", second_source, 740, 130, 1, 0, 480, 2160}});
+        return std::pair{placed, cell.finish()};
+    };
+    expect(throws<LayoutError>([&] { nmos_chain("X"); }, "share the column of VSS"), "a chain whose shared column changes net is refused");
+    {
+        const auto [placed, built] = nmos_chain("VSS");
+        expect(placed[1].activ.x0 == placed[0].activ.x1 - 300, "a chained device starts on the last column of the one before");
+        expect(placed[1].source_metal.front().x0 == placed[0].source_metal.back().x0, "the shared column is each device's own");
+        int columns = 0;
+        for (const Shape& s : built.cell.shapes)
+            if (s.layer == sg13g2::Metal1 && s.rect.x0 == placed[0].source_metal.back().x0 && s.rect.y1 < row::height / 2) ++columns;
+        expect(columns == 1, "the shared column's Metal1 is drawn once");
+        expect(built.diffusion_area_nm2.at("VSS") == (340 + 380) * 740, "the shared column's diffusion is counted once");
+    }
+    expect(throws<LayoutError>([] {
+        CellBuilder cell("probe", 6);
+        cell.chain({{"MN1", Channel::n, "X", "an", "VSS", 740, 130, 2, 540, 480, 720},
+                    {"MN0", Channel::n, "an", "A", "VSS", 500, 130, 1, 0, 480, 2160}});
+    }, "in channel, width or height"), "a chain of two widths is refused");
+
+    // Inverters take one to four fingers a device, and a second drain joins the output strip
+    auto inverter_of = [](int fingers) {
+        CellBuilder cell("probe", 7);
+        cell.port("A", Direction::input, Use::signal);
+        cell.port("Y", Direction::output, Use::signal);
+        const cells::InverterStrips strips = cells::inverter(cell, 0, "A", "Y", "0", 740, 1120, fingers, fingers);
+        cell.pin("A", strips.input);
+        cell.pin("Y", strips.output);
+        return cell.finish();
+    };
+    expect(!throws<LayoutError>([&] { inverter_of(4); }), "an inverter of four fingers a device is drawn");
+    expect(throws<LayoutError>([&] { inverter_of(5); }, "one to four fingers"), "an inverter of five fingers a device is refused");
+    {
+        const BuiltCell built = inverter_of(4);
+        int links = 0;
+        for (const Shape& s : built.cell.shapes)
+            if (s.layer == sg13g2::Metal1 && s.net == "Y" && s.rect.x0 == 1070 && s.rect.x1 == 2330) ++links;
+        expect(links == 2, "the second drain columns of both devices join the output strip");
+    }
 
     // Resistors narrower than Rppd.a are refused
     expect(throws<LayoutError>([] {
