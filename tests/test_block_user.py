@@ -103,14 +103,24 @@ def test_orders_differ_where_a_locale_would():
     assert utf8_order(names) == ["eph_C2.lef", "eph_c2m_x1.lef", "eph_cmlbias.lef", "eph_c_z.lef"]
 
 
+def used_cells(verilog=CASES / "block_five.v"):
+    """The cells that a netlist instantiates."""
+    return set(re.findall(r"^\s*(eph_\w+)\s+\w+\s*\(", Path(verilog).read_text(), re.M))
+
+
 def test_a_cell_lef_read_before_any_site_fails(tmp_path):
-    # The first file in C order loses its SITE, as the library was before every
-    # cell file carried one
+    # The first file in C order of a cell that the block places loses its SITE
+    # and is read first, as the library was before every cell file carried one.
+    # A cell that the block does not place gives only the warning ODB-0186.
     for path in LEF.glob("*.lef"):
         shutil.copy(path, tmp_path)
-    first = tmp_path / c_order(path.name for path in tmp_path.glob("*.lef"))[0]
-    first.write_text(re.sub(r"^SITE eph_core\n.*?^END eph_core\n\n", "", first.read_text(), flags=re.S | re.M))
-    code, output = place([tmp_path / name for name in c_order(path.name for path in tmp_path.glob("*.lef"))])
+    names = c_order(path.name for path in tmp_path.glob("*.lef"))
+    used = used_cells()
+    assert used and used <= {Path(name).stem for name in names}, used
+    first = next(name for name in names if Path(name).stem in used)
+    stripped = tmp_path / first
+    stripped.write_text(re.sub(r"^SITE eph_core\n.*?^END eph_core\n\n", "", stripped.read_text(), flags=re.S | re.M))
+    code, output = place([stripped] + [tmp_path / name for name in names if name != first])
     assert code != 0
     assert {"WARNING ODB-0186", "WARNING IFP-0052", "ERROR DPL-0036"} <= set(messages(output)), messages(output)
 

@@ -79,6 +79,16 @@ def test_abc_maps_onto_our_inverter_and_nothing_dont_use(tmp_path, corner, scrip
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_abc_maps_onto_our_large_inverter_when_it_is_the_only_one(tmp_path, corner):
+    # abc takes the smallest inverter, so eph_inv_x4 is used only with
+    # eph_inv_x1 and the kit's inverters out of the way
+    path = next(path for path in ours() if path.name.startswith(f"eph_{corner}_"))
+    code, log, used = synthesise(tmp_path, [kit_of(path), path], "-dont_use sg13g2_inv_* -dont_use eph_inv_x1")
+    assert code == 0 and not CRASH.search(log), log[-3000:]
+    assert used == {"eph_inv_x4": 2}, used
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_abc_with_the_kit_picks_no_cell_of_ours_that_is_dont_use(tmp_path, corner):
     path = next(path for path in ours() if path.name.startswith(f"eph_{corner}_"))
     code, log, used = synthesise(tmp_path, [kit_of(path), path])
@@ -86,12 +96,21 @@ def test_abc_with_the_kit_picks_no_cell_of_ours_that_is_dont_use(tmp_path, corne
     assert sum(used.values()) == 2 and not set(used) & dont_use(path), used
 
 
+def usable_functions(path):
+    """The output functions of the cells that synthesis may pick, one for each gate class of abc."""
+    return {pin.attributes["function"] for cell in liberty.read(path).all("cell") if cell.attributes.get("dont_use") != "true"
+            for pin in cell.all("pin") if "function" in pin.attributes}
+
+
 def test_our_liberty_alone_is_refused_without_a_crash(tmp_path):
-    # abc needs more than one gate class, and ours has one usable cell
+    # abc's read_lib refuses a library of fewer than three gate classes. Our
+    # usable cells are two inverters and a buffer, which make two classes.
     for path in ours():
+        classes = usable_functions(path)
+        assert len(classes) == 2, classes
         code, log, used = synthesise(tmp_path, [path])
         assert code != 0 and not CRASH.search(log), log[-3000:]
-        assert "cell classes cannot be used" in log, log[-3000:]
+        assert "Library with only 2 cell classes cannot be used" in log, log[-3000:]
 
 
 def test_a_cml_cell_offered_to_abc_is_caught(tmp_path):
