@@ -64,6 +64,31 @@ give pSD only 0.21 um wide, below pSD.a (0.31 um). The pSD is therefore carried
 pSD.j, as the next table shows. The PMOS pSD keeps 0.09 um (Cnt.g1) from the
 ntap1 Activ, more than pSD.d1 asks, so that it also clears the rail contacts.
 
+Cells without devices
+---------------------
+
+A filler holds no device, so it needs no tie ring. It takes a plain frame
+instead, which draws the rails, the NWell and two pSD bands across the whole
+cell and nothing else. A ring of one site would leave a hole of 0.18 um in its
+Activ, under Act.b (0.21 um).
+
+=============================  ===========================================================
+Item                           Value
+=============================  ===========================================================
+Rails                          Metal1, as in every cell
+NWell                          y = 2.94 to 6.27 um, 0.24 um past each cell side, as in every cell
+pSD along VSS                  y = -0.18 to 0.18 um, from side to side
+pSD on the ptap1 inner side    y = 2.40 to 2.73 um, from side to side
+Activ, GatPoly and Cont        none
+=============================  ===========================================================
+
+The NWell and the pSD bands carry those of the neighbours across the filler,
+where the neighbours' pSD overlaps the bands. A row that a placer fills with
+eph_fill, eph_fill_2 and eph_fill_4 therefore has one NWell along its whole
+length. An empty site would leave a notch of 0.48 um in it, and the nBuLay that
+the kit's DRC deck derives from the NWell would then fail NBL.b. The generator
+refuses a transistor, a resistor or a tie contact in a plain frame.
+
 Top and bottom edges
 --------------------
 

@@ -84,16 +84,20 @@ std::string microns(Nm value) {
     return s == "-0" ? "0" : s;
 }
 
-CellBuilder::CellBuilder(std::string name, int sites, std::string lef_class) {
+CellBuilder::CellBuilder(std::string name, int sites, std::string lef_class, Frame kind) : frame_(kind) {
     if (sites < 1) throw LayoutError(name + ": a cell needs at least one site");
     built_.cell.name = std::move(name);
     built_.cell.width = sites * row::site;
     built_.cell.height = row::height;
     built_.lef_class = std::move(lef_class);
-    frame();
+    outline();
+    if (frame_ == Frame::plain)
+        plain_frame();
+    else
+        ring_frame();
 }
 
-void CellBuilder::frame() {
+void CellBuilder::outline() {
     using namespace row;
     Cell& c = built_.cell;
     const Nm w = c.width;
@@ -105,6 +109,33 @@ void CellBuilder::frame() {
     rails_ = {{0, -rail_width / 2, w, rail_width / 2}, {0, h - rail_width / 2, w, h + rail_width / 2}};
     pin("VSS", rails_[0]);
     pin("VDD", rails_[1]);
+}
+
+void CellBuilder::plain_frame() {
+    using namespace row;
+    Cell& c = built_.cell;
+    const Nm w = c.width;
+
+    // The neighbours' pSD bands and NWell run on across the cell, so that a
+    // filled gap leaves no notch in either. The bands stop at the cell sides,
+    // since there is no ptap1 Activ here for pSD.c1 to enclose.
+    const Nm tie = rail_tie_width / 2;
+    const Nm out = pSDc1.value;
+    c.add(pSD, {0, -tie - out, w, tie + out});
+    c.add(pSD, {0, ptap_inner_bottom - psd_inward, w, ptap_inner_top + out});
+    c.add(NWell, {-nwell_side_overhang, nwell_bottom, w + nwell_side_overhang, nwell_top}, "VDD");
+}
+
+void CellBuilder::refuse_without_rings(const std::string& what) const {
+    if (frame_ == Frame::plain)
+        throw LayoutError(built_.cell.name + ": " + what + " in a plain frame, which has no tie ring to hold it (rule 1)");
+}
+
+void CellBuilder::ring_frame() {
+    using namespace row;
+    Cell& c = built_.cell;
+    const Nm w = c.width;
+    const Nm h = c.height;
 
     // ptap1 ring around the NMOS region
     const Nm tie = rail_tie_width / 2;
@@ -200,6 +231,7 @@ Rect CellBuilder::bias_track() {
 
 void CellBuilder::tie_contact(Nm x, Channel side) {
     using namespace row;
+    refuse_without_rings("a tie contact");
     Cell& c = built_.cell;
     const Nm half = tie_bump / 2;
     if (x - half - M1b.value / 2 < 0 || x + half + M1b.value / 2 > c.width) throw LayoutError(c.name + ": tie bump too near a cell side");
@@ -215,6 +247,7 @@ void CellBuilder::tie_contact(Nm x, Channel side) {
 }
 
 PlacedResistor CellBuilder::resistor(const Resistor& r) {
+    refuse_without_rings("resistor " + r.name);
     if (r.width < Rppda.value) throw LayoutError(built_.cell.name + ": " + r.name + " is narrower than Rppd.a");
     // Head: SalBlock to bar (Rppd.c), the bar, and the bar's GatPoly enclosure (Cnt.d)
     const Nm head = Rppdc.value + Cnta.value + Cntd.value;
@@ -265,6 +298,7 @@ void CellBuilder::check_region(const Mos& d, const Rect& activ, const std::vecto
 }
 
 PlacedMos CellBuilder::mos(const Mos& d) {
+    refuse_without_rings("transistor " + d.name);
     if (d.fingers < 1) throw LayoutError(built_.cell.name + ": " + d.name + " has no finger");
     if (d.length < Gata.value) throw LayoutError(built_.cell.name + ": " + d.name + " is shorter than " + Gata.name);
     if (d.width < 2 * Cntc.value + Cnta.value) throw LayoutError(built_.cell.name + ": " + d.name + " is too narrow for a contact (Cnt.c)");
@@ -321,6 +355,7 @@ PlacedMos CellBuilder::mos(const Mos& d) {
 }
 
 PlacedPair CellBuilder::pair(const Pair& p) {
+    refuse_without_rings("pair " + p.name_a + "/" + p.name_b);
     if (p.fingers < 2 || p.fingers % 2) throw LayoutError(built_.cell.name + ": pair " + p.name_a + "/" + p.name_b + " needs an even finger count");
     const int drains = p.fingers;  // drain columns of both devices together
     const Nm pitch = Cnta.value + 2 * Cntf.value + p.length;

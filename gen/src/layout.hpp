@@ -95,6 +95,12 @@ struct PlacedResistor {
     Rect right_metal;
 };
 
+// What the builder draws before any device. A cell that holds no device, such
+// as a filler, takes the plain frame: rails, NWell and pSD bands that join
+// those of its neighbours, and no tie ring, since a ring one site wide would
+// leave an Activ hole under Act.b.
+enum class Frame { rings, plain };
+
 struct BuiltCell {
     Cell cell;
     std::string lef_class;
@@ -105,7 +111,7 @@ struct BuiltCell {
 
 class CellBuilder {
 public:
-    CellBuilder(std::string name, int sites, std::string lef_class = "CORE");
+    CellBuilder(std::string name, int sites, std::string lef_class = "CORE", Frame kind = Frame::rings);
 
     void port(const std::string& name, Direction direction, Use use);
     PlacedMos mos(const Mos& device);
@@ -133,10 +139,14 @@ public:
     BuiltCell finish();
 
 private:
-    void frame();
+    void outline();
+    void ring_frame();
+    void plain_frame();
+    void refuse_without_rings(const std::string& what) const;
     void check_region(const Mos& device, const Rect& activ, const std::vector<Rect>& gates, const Rect& poly_bar) const;
 
     BuiltCell built_;
+    Frame frame_;
     bool has_pmos_ = false;
     std::vector<Rect> rails_;
     std::vector<Rect> bumps_;

@@ -219,6 +219,44 @@ int main() {
     expect(throws<LayoutError>([&] { wire_to(sg13g2::Metal3, row::height + 5, "n"); }, "Metal3"), "Metal3 5 nm past the top edge is refused");
     expect(!throws<LayoutError>([] { CellBuilder("probe", 4).finish(); }), "the rails, centred on the edges, are kept");
 
+    // Plain frame: rails, NWell and pSD bands, no tie ring, and no device may be placed in it
+    {
+        CellBuilder cell("probe", 1, "CORE SPACER", Frame::plain);
+        cell.port("VDD", Direction::inout, Use::power);
+        cell.port("VSS", Direction::inout, Use::ground);
+        const BuiltCell built = cell.finish();
+        int activ = 0, cont = 0, nwell = 0, psd = 0, rails = 0;
+        for (const Shape& s : built.cell.shapes) {
+            activ += s.layer == sg13g2::Activ;
+            cont += s.layer == sg13g2::Cont;
+            if (s.layer == sg13g2::NWell) nwell += s.rect.x0 == -240 && s.rect.x1 == 720 && s.rect.y0 == 2940 && s.rect.y1 == 6270;
+            if (s.layer == sg13g2::pSD) psd += s.rect.x0 == 0 && s.rect.x1 == 480;
+            if (s.layer == sg13g2::Metal1) rails += s.rect.x0 == 0 && s.rect.x1 == 480 && s.rect.height() == row::rail_width;
+        }
+        expect(activ == 0 && cont == 0, "a plain frame draws no Activ and no contact");
+        expect(nwell == 1 && psd == 2 && rails == 2, "a plain frame draws the NWell, two pSD bands and both rails across the cell");
+        std::ostringstream lef;
+        write_cell_lef(lef, built);
+        expect(lef.str().find("CLASS CORE SPACER ;") != std::string::npos, "a filler's LEF class is CORE SPACER");
+    }
+    auto in_plain = [](const std::function<void(CellBuilder&)>& place) {
+        CellBuilder cell("probe", 8, "CORE", Frame::plain);
+        place(cell);
+    };
+    expect(throws<LayoutError>([&] { in_plain([](CellBuilder& c) { c.mos({"MN0", Channel::n, "Y", "A", "VSS", 740, 130, 1, 540, 480, 720}); }); },
+                               "transistor MN0 in a plain frame"),
+           "a transistor in a plain frame is refused");
+    expect(throws<LayoutError>([&] { in_plain([](CellBuilder& c) { c.resistor({"R0", "a", "b", 1000, 3800, 2600, 500}); }); },
+                               "resistor R0 in a plain frame"),
+           "a resistor in a plain frame is refused");
+    expect(throws<LayoutError>([&] { in_plain([](CellBuilder& c) { c.pair({"MA", "MB", "t", "da", "db", "ga", "gb", 1500, 130, 2, 540, 480}); }); },
+                               "pair MA/MB in a plain frame"),
+           "a pair in a plain frame is refused");
+    expect(throws<LayoutError>([&] { in_plain([](CellBuilder& c) { c.tie_contact(1920, Channel::n); }); }, "a tie contact in a plain frame"),
+           "a tie contact in a plain frame is refused");
+    expect(!throws<LayoutError>([] { CellBuilder("probe", 8).mos({"MN0", Channel::n, "Y", "A", "VSS", 740, 130, 1, 540, 480, 720}); }),
+           "the same transistor in the ring frame is placed");
+
     // Pins on strips: a window that just fits is drawn, one grid step less strip is refused,
     // and the LEF lists the window as the pin with the rest of the strip under OBS
     const Nm reach = sg13g2::V1a.value / 2 + sg13g2::V1c1.value + sg13g2::M1b.value;
