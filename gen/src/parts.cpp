@@ -8,9 +8,7 @@ using sg13g2::Metal1;
 using sg13g2::Metal2;
 
 Rect pin_on_strip(CellBuilder& cell, const std::string& net, const Rect& strip, int first_track, int count) {
-    using namespace sg13g2;
-    const Nm reach = V1a.value / 2 + V1c1.value + M1b.value;
-    const Rect window{strip.x0, first_track * row::track - reach, strip.x1, (first_track + count - 1) * row::track + reach};
+    const Rect window{strip.x0, first_track * row::track - pin_reach, strip.x1, (first_track + count - 1) * row::track + pin_reach};
     if (window.y0 < strip.y0 || window.y1 > strip.y1)
         throw LayoutError("pin " + net + ": tracks " + std::to_string(first_track) + " to " + std::to_string(first_track + count - 1) +
                           " do not fit on its strip");

@@ -22,6 +22,9 @@ inline constexpr Nm resistor_row = 4830;
 inline constexpr Nm unit_length = 2600;
 inline constexpr Nm unit_pitch = 3640;
 
+// How far a pin window reaches past its outer tracks: a Via1 pad and M1.b
+inline constexpr Nm pin_reach = sg13g2::V1a.value / 2 + sg13g2::V1c1.value + sg13g2::M1b.value;
+
 // Pin on part of a vertical Metal1 strip, over count Metal1 tracks from first_track.
 // The window reaches a Via1 pad and M1.b past its outer tracks, so that a router
 // finds every track clear, and the rest of the strip is plain wire.

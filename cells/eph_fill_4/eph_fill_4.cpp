@@ -1,0 +1,17 @@
+// Filler of four sites: rails, NWell and pSD bands, no device and no tie ring
+#include "library.hpp"
+
+namespace eph::cells {
+
+BuiltCell eph_fill_4() {
+    CellBuilder cell("eph_fill_4", 4, "CORE SPACER", Frame::plain);
+    cell.port("VDD", Direction::inout, Use::power);
+    cell.port("VSS", Direction::inout, Use::ground);
+    return cell.finish();
+}
+
+namespace {
+const Registered registered{"eph_fill_4", eph_fill_4};
+}  // namespace
+
+}  // namespace eph::cells
