@@ -33,12 +33,15 @@ def block(cell, path):
 
 
 def updated(text, specify):
-    """The model with its specify block, and its comment line, replaced or added before endmodule."""
+    """The model with its specify block, and its comment line, replaced or added before endmodule. A cell
+    without arcs, whose specify is None, keeps no block."""
     text = re.sub(r"  // Written by char/specify\.py[^\n]*\n  specify\n.*?  endspecify\n", "", text, flags=re.S)
     if "specify" in text:
         raise ValueError("a specify block that char/specify.py did not write")
     if "endmodule" not in text:
         raise ValueError("no endmodule")
+    if specify is None:
+        return text
     return text.replace("endmodule", ("\n" if not text.split("endmodule")[0].endswith("\n\n") else "") + specify + "endmodule", 1)
 
 

@@ -142,6 +142,35 @@ def test_specify_block_replaces_its_own_and_refuses_others():
         specify.updated("module m;\n", block)
 
 
+def test_a_cell_without_arcs_keeps_no_specify_block():
+    from char import specify
+    model = "module t (HI, LO);\n  output HI;\n  output LO;\n\n  buf (HI, 1'b1);\n  buf (LO, 1'b0);\nendmodule\n"
+    assert specify.updated(model, None) == model
+    block = "  // Written by char/specify.py from x.lib at 0.15 ns input slew and 0.012 pF\n  specify\n    (A => HI) = (1, 2);\n  endspecify\n"
+    assert "specify" not in specify.updated(specify.updated(model, block), None)
+    with pytest.raises(ValueError, match="did not write"):
+        specify.updated(model.replace("endmodule", "  specify\n  endspecify\nendmodule"), None)
+
+
+def test_a_constant_cell_has_functions_and_leakage_alone(monkeypatch):
+    description = {"dont_use": False, "outputs": {"HI": "1", "LO": "0"}}
+    deck = decks.leakage_deck("eph_tie", description, cases.CORNER, "netlist.spice", ["HI", "LO", "VDD", "VSS"])
+    assert deck.points == ((),) and "VHI" not in deck.text and "VLO" not in deck.text
+    monkeypatch.setattr(setup, "area_um2", lambda cell: 1.0)
+    text = "\n".join(liberty._cell("eph_tie", description, {"leakage": results.leakage(deck, "STATE 0 5.3e-11\n")}))
+    assert 'pin (HI) {\n      direction : output;\n      function : "1";' in text
+    assert 'pin (LO) {\n      direction : output;\n      function : "0";' in text
+    assert "cell_leakage_power : 53;" in text
+    assert "timing ()" not in text and "leakage_power ()" not in text and "direction : input" not in text and "dont_use" not in text
+
+
+def test_the_committed_liberty_offers_the_tie_constants():
+    for path in (setup.ROOT / "lib").glob("*.lib"):
+        cell = liberty.read(path).one("cell", "eph_tie")
+        assert {pin.name: pin.attributes["function"] for pin in cell.all("pin")} == {"HI": "1", "LO": "0"}, path
+        assert "dont_use" not in cell.attributes and cell.number("cell_leakage_power") > 0, path
+
+
 def test_an_unknown_corner_fails():
     assert setup.corner("tt").name == "tt"
     with pytest.raises(ValueError, match="no corner nocorner"):
