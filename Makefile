@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 CHAR_INPUTS := $(wildcard char/*.py) char/kit_cells.toml $(wildcard cells/*/*.toml cells/*/*.cdl) signoff/eph.toml signoff/eph.limits.toml
 
-.PHONY: all cells char update-lef update-lib specify datasheets compare tail-stack pin-access grid-vias test test-gds check-hardening check-edges signoff clean FORCE
+.PHONY: all cells char update-lef update-lib specify datasheets compare tail-stack tie-start pin-access grid-vias test test-gds check-hardening check-edges signoff clean FORCE
 
 all: cells char
 
@@ -52,6 +52,10 @@ compare: char
 	signoff extract signoff/eph.toml sg13g2_inv_1
 	$(PYTHON) -m char --cells sg13g2_inv_1 --corners tt --out $(BUILD)/compare --prefix kit
 	$(PYTHON) -m char.compare
+
+# eph_tie from both start states at every PVT point, on its extracted netlist
+tie-start: char
+	$(PYTHON) benches/tie.py
 
 # The tail-stack study's tables, from the extracted eph_cmlbias
 tail-stack: char
