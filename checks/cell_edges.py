@@ -4,9 +4,10 @@ A power grid drops a via stack onto the rails wherever a stripe crosses them,
 at any x, so each via and Metal2 to Metal5 keeps the stack's reach plus its
 space rule from the top and bottom edges (the band of BAND, in nm). Metal1
 may pass an edge only as a rail, a box across the whole cell centred on the
-edge, and TopMetal1 and up stay inside. NWell, the tie ring's Activ and pSD
-and the rail contacts reach into the flipped row by design and are not read.
-The edges are those of the prBoundary box, which must agree with the LEF SIZE.
+edge, and both rails must be there. TopMetal1 and up stay inside. NWell, the
+tie ring's Activ and pSD and the rail contacts reach into the flipped row by
+design and are not read. The edges are those of the prBoundary box, which must
+agree with the LEF SIZE.
 """
 
 import re
@@ -75,6 +76,7 @@ def violations(gds, lef=None, cell=None):
             found.append(f"prBoundary {_um(edge.left, dbu)} {_um(edge.bottom, dbu)} {_um(edge.right, dbu)} {_um(edge.top, dbu)} "
                          f"differs from the LEF SIZE {width} BY {height}")
 
+    rails = set()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         if info.datatype == TEXT_DATATYPE or not (info.layer == METAL1 or info.layer in UPPER):
@@ -91,12 +93,18 @@ def violations(gds, lef=None, cell=None):
             rail = (info.layer == METAL1 and polygon.is_box() and box.left == edge.left and box.right == edge.right
                     and box.bottom + box.top == 2 * line)
             if rail:
+                rails.add(side)
                 continue
             where = f"{name} ({info.layer}/{info.datatype}) at ({_um(box.left, dbu)}, {_um(box.bottom, dbu)}) to ({_um(box.right, dbu)}, {_um(box.top, dbu)}) um"
             if past:
                 found.append(f"{where} reaches past the {side} edge")
             else:
                 found.append(f"{where} comes within {_um(band, dbu)} um of the {side} edge, in the power grid's via band")
+
+    # Rails. A cell without devices may hold no other metal, so without them there would be nothing to judge.
+    for side in ("bottom", "top"):
+        if side not in rails:
+            found.append(f"no Metal1 rail across the whole cell, centred on its {side} edge")
     return found
 
 
@@ -115,7 +123,7 @@ def main():
             print(f"{cell}: {line}")
         failed = failed or bool(lines)
         if not lines:
-            print(f"{cell}: every via and metal clear of the grid's via band along the top and bottom edges")
+            print(f"{cell}: both rails in place, and every other via and metal clear of the grid's via band along the top and bottom edges")
     return 1 if failed else 0
 
 

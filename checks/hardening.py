@@ -86,6 +86,8 @@ def check(gds, nmos_fingers, pmos_fingers):
     nmos, pmos = device.interacting(nmos_gates), device.interacting(pmos_gates)
 
     faults = []
+    if all(region.is_empty() for region in regions.values()):
+        return [f"{gds}: no shape on any layer that the check reads, so the layout cannot be judged"]
     if nmos_gates.count() != nmos_fingers or pmos_gates.count() != pmos_fingers:
         faults.append(f"the GDS has {nmos_gates.count()} NMOS and {pmos_gates.count()} PMOS gates, "
                       f"the CDL {nmos_fingers} and {pmos_fingers}")
@@ -273,6 +275,10 @@ def check_cell(cell):
     return faults
 
 
+def _has_devices(cell):
+    return bool(cdl.devices(library.view(cell, "schematic"), cell))
+
+
 def main(names):
     failed = 0
     for cell in names or library.cells():
@@ -282,7 +288,9 @@ def main(names):
             faults = [str(error)]
         for fault in faults:
             print(f"FAIL {cell}: {fault}")
-        if not faults:
+        if not faults and not _has_devices(cell):
+            print(f"PASS {cell}: no device in the GDS and none in the CDL, so rules 1 and 3 have nothing to hold")
+        elif not faults:
             print(f"PASS {cell}: rules 1 and 3" + (" and 4" if takes_bias(cell) else "") + " hold")
         failed += bool(faults)
     return 1 if failed else 0

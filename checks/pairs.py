@@ -557,7 +557,8 @@ def main(argv=None):
         for fault in faults:
             print(f"FAIL {cell}: {fault}")
         if not faults:
-            print(f"PASS {cell}: " + (f"rule 2 holds, {found:.3f} um at most" if found is not None else "no pair"))
+            print(f"PASS {cell}: " + (f"rule 2 holds, {found:.3f} um at most" if found is not None
+                                      else "no *.PAIR line in the CDL and no pair in the GDS"))
         if found is not None:
             widest.append(found)
         failed += bool(faults)

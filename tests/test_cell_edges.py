@@ -57,7 +57,21 @@ def test_metal1_across_the_cell_off_centre_fails(tmp_path):
 
 def test_metal1_centred_but_short_of_the_cell_width_fails(tmp_path):
     short = [(cases.METAL1, (0, cases.HEIGHT - 220, cases.WIDTH - 5, cases.HEIGHT + 220))]
-    assert len(violations(cases.write(tmp_path / "short.gds", short))) == 1
+    found = violations(cases.write(tmp_path / "short.gds", cases.rails()[:1] + short))
+    assert len(found) == 2 and "Metal1 (8/0) at (0.000, 5.660) to (1.915, 6.100) um reaches past the top edge" in found[0]
+    assert found[1] == "no Metal1 rail across the whole cell, centred on its top edge"
+
+
+@pytest.mark.parametrize("kept, missing", [(0, "top"), (1, "bottom")])
+def test_a_missing_rail_fails(tmp_path, kept, missing):
+    assert violations(cases.write(tmp_path / "one.gds", [cases.rails()[kept]])) == [
+        f"no Metal1 rail across the whole cell, centred on its {missing} edge"]
+
+
+def test_a_cell_of_rails_alone_passes_and_one_without_metal_fails(tmp_path):
+    assert violations(cases.write(tmp_path / "rails.gds", cases.rails())) == []
+    assert violations(cases.write(tmp_path / "bare.gds", [])) == [
+        "no Metal1 rail across the whole cell, centred on its bottom edge", "no Metal1 rail across the whole cell, centred on its top edge"]
 
 
 def test_metal1_column_into_the_rail_fails(tmp_path):

@@ -62,6 +62,29 @@ def test_gate_count_other_than_the_cdl_fails(tmp_path):
     assert len(faults) == 1 and "the CDL 2 and 1" in faults[0]
 
 
+def test_a_cell_without_devices_passes_only_where_the_cdl_has_none(tmp_path):
+    assert faults_of(cases.filler(), tmp_path, nmos=0, pmos=0) == []
+    assert faults_of(cases.filler(), tmp_path, nmos=1, pmos=0) == ["the GDS has 0 NMOS and 0 PMOS gates, the CDL 1 and 0"]
+    # A device drawn into it is counted, and its missing ring is named
+    shapes = cases.filler()
+    shapes[cases.ACTIV] = [(100, 700, 400, 1300)]
+    shapes[cases.GATPOLY] = [(185, 500, 315, 1500)]
+    faults = faults_of(shapes, tmp_path, nmos=0, pmos=0)
+    assert len(faults) == 2 and faults[0] == "the GDS has 1 NMOS and 0 PMOS gates, the CDL 0 and 0" and "closed ptap1 ring" in faults[1]
+
+
+def test_a_layout_with_no_shape_to_read_fails(tmp_path):
+    faults = faults_of({cases.ACTIV: []}, tmp_path, nmos=0, pmos=0)
+    assert len(faults) == 1 and "no shape on any layer that the check reads" in faults[0]
+
+
+def test_a_configured_cell_without_devices_says_so(capsys):
+    assert hardening.main(["eph_fill", "eph_inv_x1"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "PASS eph_fill: no device in the GDS and none in the CDL, so rules 1 and 3 have nothing to hold",
+        "PASS eph_inv_x1: rules 1 and 3 hold"]
+
+
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(hardening.CheckError):
         hardening.check(tmp_path / "absent.gds", 1, 1)

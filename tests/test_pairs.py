@@ -251,6 +251,21 @@ def test_only_a_cell_without_pairs_may_stay_out_of_the_netlist(tmp_path):
         pairs.check_cell("eph_inv_x1", tmp_path / "absent.spice")
 
 
+def test_a_cell_without_devices_is_read_and_holds_no_pair(tmp_path, capsys):
+    # Its extracted netlist carries only wiring capacitance and the floating well and substrate
+    assert pairs.netlist_fingers(extracted("eph_fill"), "eph_fill") == []
+    assert pairs.gds_fingers(library.view("eph_fill", "layout")) == []
+    assert pairs.check_cell("eph_fill", extracted("eph_fill")) == (None, [])
+    pairs.main(["eph_fill", "eph_cmlbias"])
+    assert capsys.readouterr().out.splitlines() == ["PASS eph_fill: no *.PAIR line in the CDL and no pair in the GDS",
+                                                    "PASS eph_cmlbias: rule 2 holds, 0.880 um at most", "pair_spacing_um = 0.88"]
+    # A pair line in its CDL finds no device to name
+    schematic = tmp_path / "eph_fill.cdl"
+    schematic.write_text(library.view("eph_fill", "schematic").read_text().replace(".ENDS", "*.PAIR M1 M2\n.ENDS"))
+    with pytest.raises(pairs.PairError, match="names M1, which eph_fill does not hold"):
+        pairs.check_cell("eph_fill", schematic=schematic)
+
+
 def test_a_missing_netlist_fails_the_run_with_its_name(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         pairs.main(["eph_cmlbias", "--netlist", str(tmp_path / "absent.spice")])

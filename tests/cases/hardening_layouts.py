@@ -3,7 +3,7 @@ one PMOS in an ntap1 ring, drawn in nm, and the faults planted in them."""
 
 import klayout.db as db
 
-ACTIV, GATPOLY, PSD, NWELL = (1, 0), (5, 0), (14, 0), (31, 0)
+ACTIV, GATPOLY, PSD, NWELL, METAL1 = (1, 0), (5, 0), (14, 0), (31, 0), (8, 0)
 GRID = 5
 
 
@@ -29,6 +29,12 @@ def pair():
     shapes[PSD].append((450, 3450, 1550, 4550))
     shapes[GATPOLY].append((935, 3500, 1065, 4500))
     return shapes
+
+
+def filler():
+    """{layer: [boxes]} of a cell without devices: rails, NWell and pSD bands, no ring."""
+    return {METAL1: [(0, -220, 480, 220), (0, 5660, 480, 6100)], NWELL: [(-240, 2940, 720, 6270)],
+            PSD: [(0, -180, 480, 180), (0, 2400, 480, 2730)]}
 
 
 def ring_gap(shapes, layer_box=(0, 1000, 300, 1000 + GRID)):
