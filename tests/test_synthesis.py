@@ -86,6 +86,26 @@ def test_abc_with_the_kit_picks_no_cell_of_ours_that_is_dont_use(tmp_path, corne
     assert sum(used.values()) == 2 and not set(used) & dont_use(path), used
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_constants_map_onto_eph_tie(tmp_path, corner):
+    # The cell types come from our Liberty, and check -assert fails on any cell that it does not describe
+    path = next(path for path in ours() if path.name.startswith(f"eph_{corner}_"))
+    tie = liberty.read(path).one("cell", "eph_tie")
+    assert {pin.name: pin.attributes["function"] for pin in tie.all("pin")} == {"HI": "1", "LO": "0"}
+    netlist = tmp_path / "mapped.json"
+    script = (f"read_liberty -lib {path}; read_verilog {CASES / 'constants.v'}; synth -top constants; "
+              f"abc -liberty {kit_of(path)} -liberty {path} -dont_use sg13g2_inv_*; "
+              "hilomap -singleton -hicell eph_tie HI -locell eph_tie LO; opt_clean; check -assert; "
+              f"write_json {netlist}")
+    run = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    assert run.returncode == 0 and not CRASH.search(run.stdout + run.stderr), (run.stdout + run.stderr)[-3000:]
+    cells = json.loads(netlist.read_text())["modules"]["constants"]["cells"].values()
+    ties = sorted(tuple(cell["connections"]) for cell in cells if cell["type"] == "eph_tie")
+    assert ties == [("HI",), ("LO",)], ties
+    assert sorted(cell["type"] for cell in cells) == ["eph_inv_x1", "eph_tie", "eph_tie"]
+    assert not {cell["type"] for cell in cells} & dont_use(path)
+
+
 def test_our_liberty_alone_is_refused_without_a_crash(tmp_path):
     # abc needs more than one gate class, and ours has one usable cell
     for path in ours():
