@@ -41,6 +41,23 @@ def devices(cell):
     return cdl.devices(setup.ROOT / "cells" / cell / f"{cell}.cdl", cell)
 
 
+# Layers that a cell without devices may draw, as the kit's layer table names them
+LAYER_NAMES = {(1, 0): "Activ", (5, 0): "GatPoly", (6, 0): "Cont", (8, 0): "Metal1", (14, 0): "pSD", (31, 0): "NWell"}
+
+
+def drawn_layers(cell, path=None):
+    """Names of the layers of LAYER_NAMES that the built GDS of the cell draws, in the table's order."""
+    import klayout.db as db
+    path = Path(path) if path else setup.ROOT / "build" / "gds" / f"{cell}.gds"
+    if not path.is_file():
+        raise measured.MeasuredError(f"no {path}; run make cells")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = [(layout.find_layer(*layer), name) for layer, name in LAYER_NAMES.items()]
+    return [name for index, name in found if index is not None and not top.bbox_per_layer(index).empty()]
+
+
 def spec_rows(cell):
     rows = []
     for path in (setup.ROOT / "signoff" / "eph.limits.toml", setup.ROOT / "signoff" / "eph.toml"):
@@ -104,7 +121,9 @@ def page(cell, corners, paths, run):
         lines += [f"| {name} | {model} | {parameters.get('w', '')} | {parameters.get('l', '')} | {parameters.get('ng', '1')} |"
                   for name, model, _, parameters in found]
     else:
-        lines.append("None: the cell holds the rings and rail contacts only.")
+        layers = drawn_layers(cell)
+        listed = ", ".join(layers[:-1]) + f" and {layers[-1]}" if len(layers) > 1 else "".join(layers)
+        lines.append(f"None. The layout draws {listed or 'nothing'} only.")
     lines.append("")
 
     # Timing and power
