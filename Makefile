@@ -6,7 +6,7 @@ VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 CHAR_INPUTS := $(wildcard char/*.py) char/kit_cells.toml $(wildcard cells/*/*.toml cells/*/*.cdl) signoff/eph.toml signoff/eph.limits.toml
 
-.PHONY: all cells char update-lef update-lib specify datasheets compare tail-stack pin-access grid-vias test test-gds check-hardening check-edges signoff clean FORCE
+.PHONY: all cells char update-lef update-lib specify datasheets compare tail-stack tie-start pin-access grid-vias test test-gds check-hardening check-edges signoff clean FORCE
 
 all: cells char
 
@@ -56,6 +56,10 @@ compare: char
 	signoff extract signoff/eph.toml $(KIT_CELLS)
 	$(PYTHON) -m char --cells $(KIT_CELLS) --corners tt --out $(BUILD)/compare --prefix kit
 	$(PYTHON) -m char.compare $(if $(PAIRS),--pairs $(PAIRS))
+
+# eph_tie from both start states at every PVT point, on its extracted netlist
+tie-start: char
+	$(PYTHON) benches/tie.py
 
 # The tail-stack study's tables, from the extracted eph_cmlbias
 tail-stack: char
