@@ -89,6 +89,7 @@ test: cells char
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m checks.hardening
 	$(PYTHON) -m char.specify --check
+	$(PYTHON) benches/tie.py
 
 test-gds: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests/test_gds.py

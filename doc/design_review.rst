@@ -252,9 +252,9 @@ them with the same or a stronger bound, so those project rows are gone.
        and the cell edges by ``checks/cell_edges.py`` with its planted fault.
        The room for a power grid's vias on the rails is kept by the row
        template's via band and tested by ``checks/cell_edges.py`` and
-       ``block/grid_vias.tcl``. The pin access time with the flow scripts'
-       tracks and eph_fill are still open, listed as
-       ``library:user:pin_access`` and ``library:cell:eph_fill``.
+       ``block/grid_vias.tcl``. The fillers are tested by
+       ``tests/test_fillers.py``. The pin access time with the flow scripts'
+       tracks is still open, listed as ``library:user:pin_access``.
    * - R24
      - With VBN floating, the Verilog models passed data.
      - moderate
@@ -283,4 +283,7 @@ them with the same or a stronger bound, so those project rows are gone.
      - moderate
      - Fillers hold no device, so they carry rails, wells and implants
        without a ring of their own.
-     - eph_fill, listed as ``library:cell:eph_fill``.
+     - eph_fill, eph_fill_2 and eph_fill_4 on the generator's plain frame,
+       which refuses any device. The kit's DRC and abutment pass on them in
+       ``signoff run``, and ``tests/test_fillers.py`` shows that OpenROAD's
+       filler_placement leaves no site empty.

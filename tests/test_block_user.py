@@ -29,7 +29,7 @@ def utf8_order(names):
     return sorted(names, key=lambda name: (re.sub(r"[^0-9A-Za-z]", "", name).lower(), name.lower(), name))
 
 
-def place(lef, distance=None, verilog=CASES / "block_five.v", folder=LEF):
+def place(lef, distance=None, verilog=CASES / "block_cells.v", folder=LEF):
     """OpenROAD's output for the LEF files in reading order, or 'glob' for Tcl's unsorted glob."""
     assert shutil.which("openroad"), "openroad is not on PATH"
     environment = dict(os.environ, EPH_LEF=lef if lef == "glob" else " ".join(str(path) for path in lef),
@@ -103,7 +103,7 @@ def test_orders_differ_where_a_locale_would():
     assert utf8_order(names) == ["eph_C2.lef", "eph_c2m_x1.lef", "eph_cmlbias.lef", "eph_c_z.lef"]
 
 
-def used_cells(verilog=CASES / "block_five.v"):
+def used_cells(verilog=CASES / "block_cells.v"):
     """The cells that a netlist instantiates."""
     return set(re.findall(r"^\s*(eph_\w+)\s+\w+\s*\(", Path(verilog).read_text(), re.M))
 

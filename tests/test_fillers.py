@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 FILLERS = {"eph_fill": 0.48, "eph_fill_2": 0.96, "eph_fill_4": 1.92}
 
 
-def fill(fillers, verilog=CASES / "block_five.v"):
+def fill(fillers, verilog=CASES / "block_cells.v"):
     """OpenROAD's output for block_fill.tcl with these filler masters, or none for an empty string."""
     assert shutil.which("openroad"), "openroad is not on PATH"
     environment = dict(os.environ, EPH_LEF=" ".join(str(path) for path in sorted(LEF.glob("*.lef"))), EPH_LEF_DIR=str(LEF),

@@ -122,13 +122,26 @@ def test_constants_map_onto_eph_tie(tmp_path, corner):
     assert not {cell["type"] for cell in cells} & dont_use(path)
 
 
-def test_our_liberty_alone_is_refused_without_a_crash(tmp_path):
-    # abc's read_lib refuses a library of fewer than three gate classes. Our
-    # usable cells are two inverters and a buffer, which make two classes.
+def test_our_liberty_alone_maps_inverters_and_buffers(tmp_path):
+    # abc's read_lib takes a library of at least three gate classes. Our usable
+    # cells make four, an inverter, a buffer and the two constants of eph_tie.
     for path in ours():
-        classes = usable_functions(path)
-        assert len(classes) == 2, classes
+        assert usable_functions(path) == {"!A", "A", "0", "1"}
         code, log, used = synthesise(tmp_path, [path])
+        assert code == 0 and not CRASH.search(log), log[-3000:]
+        assert used == {"eph_inv_x1": 2}, used
+
+
+def test_our_liberty_without_the_tie_is_refused(tmp_path):
+    # A copy with eph_tie dont_use keeps two classes, which read_lib refuses
+    for path in ours():
+        planted = tmp_path / path.name
+        text = path.read_text()
+        start = text.index("  cell (eph_tie) {")
+        opening = "  cell (eph_tie) {\n"
+        planted.write_text(text[:start] + text[start:].replace(opening, opening + "    dont_use : true;\n", 1))
+        assert usable_functions(planted) == {"!A", "A"}
+        code, log, used = synthesise(tmp_path, [planted])
         assert code != 0 and not CRASH.search(log), log[-3000:]
         assert "Library with only 2 cell classes cannot be used" in log, log[-3000:]
 

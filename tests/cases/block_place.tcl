@@ -1,4 +1,4 @@
-# Floorplan on eph_core, optional taps and detailed placement of block_five.v.
+# Floorplan on eph_core, optional taps and detailed placement of block_cells.v.
 # EPH_LEF is a list of LEF files in reading order, or the word glob for Tcl's
 # unsorted glob of EPH_LEF_DIR. EPH_TAP_DISTANCE, when set, runs tapcell.
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -12,7 +12,7 @@ foreach file $files {
   read_lef $file
 }
 read_verilog $::env(EPH_VERILOG)
-link_design block_five
+link_design block_cells
 
 # Four rows of 600 sites, the core on the site grid
 initialize_floorplan -site eph_core -die_area {0 0 297.6 35.28} -core_area {4.8 5.88 292.8 29.4}

@@ -12,7 +12,13 @@ which is why the row is 5.88 um tall instead of the kit's 3.78 um.
 | Cell | Function | Sites | Area | Checks of signoff that pass | Signed off | Datasheet |
 |---|---|---|---|---|---|---|
 | eph_inv_x1 | inverter, A to Y | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | no | `doc/datasheets/eph_inv_x1.md` |
+| eph_inv_x4 | inverter, A to Y, four times the drive of eph_inv_x1 | 7 | 19.76 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | no | `doc/datasheets/eph_inv_x4.md` |
+| eph_buf_x2 | buffer, A to X, twice the output drive of eph_inv_x1 | 6 | 16.93 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | no | `doc/datasheets/eph_buf_x2.md` |
+| eph_tie | constants, HI at 1 and LO at 0, each through a device | 6 | 16.93 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, rebuilt | no | `doc/datasheets/eph_tie.md` |
 | eph_tap | ptap1 and ntap1 tie, no logic | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | no | `doc/datasheets/eph_tap.md` |
+| eph_fill | filler, rails, NWell and pSD only | 1 | 2.82 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | no | `doc/datasheets/eph_fill.md` |
+| eph_fill_2 | filler of two sites | 2 | 5.64 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | no | `doc/datasheets/eph_fill_2.md` |
+| eph_fill_4 | filler of four sites | 4 | 11.29 um2 | drc, abutment, lvs, pex, lef, liberty, rebuilt | no | `doc/datasheets/eph_fill_4.md` |
 | eph_cmlbias | replica bias, VBN on Metal3 | 126 | 355.6 um2 | drc, abutment, lvs, pex, lef, original, liberty, rebuilt, and its four bias rows | no | `doc/datasheets/eph_cmlbias.md` |
 | eph_c2m_x1 | CMOS A to CML OUTP/OUTN, OUTP following A | 79 | 223.0 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, c2m_swing, c2m_skew, c2m_dcd, pair_spacing | no | `doc/datasheets/eph_c2m_x1.md` |
 | eph_m2c_x1 | CML INP/INN to CMOS Z, Z following INP | 79 | 223.0 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, m2c_duty, m2c_duty_mismatch, m2c_input_balance, pair_spacing | no | `doc/datasheets/eph_m2c_x1.md` |
@@ -23,8 +29,9 @@ eph_m2c_x1 are complete. No cell is signed off yet, because a run is signed off
 only as a whole, and the routed block and the specification rows of the latch,
 the flip-flop and the critical-charge study are still open. The remaining cells
 of the plan and every check that does not pass yet are listed, with their
-reasons, in `signoff/pending`. `doc/kit_comparison.rst` sets eph_inv_x1 beside the kit's
-sg13g2_inv_1.
+reasons, in `signoff/pending`. `doc/kit_comparison.rst` sets each CMOS row
+cell beside the kit's nearest cell at tt, in area, delay, input capacitance,
+leakage and switching energy.
 
 ## The CML interface cells
 
@@ -124,15 +131,26 @@ device lies in a closed ptap1 or ntap1 ring inside its own cell. A row that
 held a cell without its own ties would have to keep to 20 um, and then
 eph_cmlbias would not fit.
 
-Our Liberty marks eph_c2m_x1, eph_m2c_x1, eph_cmlbias and eph_tap dont_use,
-and eph_inv_x1 stays usable. Each cell states the choice in its `NAME.toml`,
-and char/ refuses a cell that leaves it out. The CML cells take VBN as an input
-with no timing arc, on which Yosys's abc stops, so place them in the netlist by
-hand. abc needs more than one usable gate class, so map with the kit's Liberty
-of the same corner beside ours, for example
+Our Liberty marks the CML cells, eph_cmlbias, eph_tap and the fillers
+dont_use, and eph_inv_x1, eph_inv_x4, eph_buf_x2 and eph_tie stay usable.
+Each cell states the choice in its `NAME.toml`, and char/ refuses a cell that
+leaves it out. The CML cells take VBN as an input with no timing arc, on which
+Yosys's abc stops, so place them in the netlist by hand. abc takes our
+Liberty alone, whose usable cells make four gate classes (an inverter, a
+buffer and the two constants of eph_tie), but it holds no NAND or NOR. Map
+general logic with the kit's Liberty of the same corner beside ours, for
+example
 `abc -liberty $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib -liberty lib/eph_tt_1p20V_25C.lib`.
 `tests/test_synthesis.py` maps inverters and buffers at tt and ss this way and
-checks that no dont_use cell is used.
+with our Liberty alone, and checks that no dont_use cell is used. Tie constants to eph_tie, for example
+with Yosys's `hilomap -singleton -hicell eph_tie HI -locell eph_tie LO`, as
+the same test does.
+
+Fill every row after detailed placement with `filler_placement "eph_fill*"`.
+An empty site leaves a notch in the NWell, and the nBuLay that the kit derives
+from it then fails NBL.b. The fillers carry the rails, NWell and pSD but no
+ring, since they hold no device. `tests/test_fillers.py` checks that no site
+stays empty.
 
 ## Our own checks
 
@@ -146,7 +164,7 @@ judge, and each has short tests of its own under `tests/`.
 | Hardening rules 1 and 3 (`checks/hardening.py`) | every GDS and the CDL's finger counts, with a ring closed only where its sides overlap or share an edge, never at a single corner point | `tests/faults/ring_gap.patch`, an open ptap1 ring |
 | Hardening rule 4 (`checks/hardening.py`) | the GDS of every cell that takes VBN, with its Metal3 track measured against the table in the Bias track section of the Row template document, and VBN traced from the labelled shape through every metal and via of the kit up to TopMetal2, listing every fault | `tests/faults/bias_on_vdd.patch`, the VBN track drawn next to the VDD rail, off its template track |
 | Hardening rule 2 (`checks/pairs.py`) | every GDS traced into nets and gates, where each `*.PAIR` line of the CDL is matched to the two devices whose tail, gates and drains connect as the CDL's nets do, and each drain stripe beside a device's own gates is measured to the nearest of its partner, and the extracted netlist that signoff gives of every cell with pairs, which must hold the same devices between the CDL's nets by name | none of its own yet |
-| Cell edges (`checks/cell_edges.py`) | every configured cell's GDS and its LEF SIZE, failing any via or metal past the top or bottom edge other than the Metal1 rails | `tests/faults/via_past_edge.patch`, a Via1 on the VDD rail past the top edge |
+| Cell edges (`checks/cell_edges.py`) | every configured cell's GDS and its LEF SIZE, failing any via or metal past the top or bottom edge other than the Metal1 rails, and a cell without both rails | `tests/faults/via_past_edge.patch`, a Via1 on the VDD rail past the top edge |
 
 The bias rows of the specification are judged by our bench `benches/bias.py`,
 which signoff runs on the extracted eph_cmlbias loaded by one and by eight
@@ -185,6 +203,17 @@ layout bench. `tests/test_char_crosscheck.py` compares one delay point of
 eph_inv_x1, of eph_c2m_x1 and of eph_m2c_x1 with a second simulation within
 1%, and `tests/test_static_power.py` compares the static power of eph_c2m_x1
 and of eph_cmlbias with hand calculations.
+`tests/test_energy_crosscheck.py` compares the kit comparison's energy from
+VDD on each output edge of eph_inv_x1 with a transient that integrates the
+supply current, within 3%.
+
+The start of eph_tie is judged by `benches/tie.py` (`make tie-start`). At
+every PVT point of both corners it runs the extracted cell from the right and
+from the wrong state, with 70 fF on each output, and takes its operating
+point. HI and LO must end within 2% of VDD of their rails and stay there.
+`tests/test_tie_bench.py` runs the bench at tt, compares the static power in
+Liberty with the operating point, and plants a copy whose outputs hold each
+other, which only the start from the wrong state catches.
 
 The planted faults are `[[fault]]` entries of `signoff/eph.toml`, so every
 sign-off run applies each to a copy of the project and shows the check failing.
