@@ -68,86 +68,110 @@ the difference in coupling to A counts twice, at 2 C VDD2, which makes 1.20 fJ.
 eph_inv_x4 and sg13g2_inv_4
 ---------------------------
 
-eph_inv_x4 is not in the library yet, so this run left it out. The table gives
-the kit's side alone.
+===========================================  ==========  ============  =====
+Figure                                       eph_inv_x4  sg13g2_inv_4  Ratio
+===========================================  ==========  ============  =====
+Area (um2)                                   19.76       10.89         1.81
+Rise delay at 4 fF (ps)                      28.9        28.47         1.02
+Rise delay at 12 fF (ps)                     37.23       36.89         1.01
+Rise delay at 30 fF (ps)                     50.55       50.27         1.01
+Fall delay at 4 fF (ps)                      27.65       27.28         1.01
+Fall delay at 12 fF (ps)                     34.95       34.65         1.01
+Fall delay at 30 fF (ps)                     46.23       45.99         1.01
+Input capacitance (fF)                       12.89       12.22         1.05
+Leakage, mean of input states (pW)           232         232           1.00
+Energy from VDD, output rising, 12 fF (fJ)   31.94       31.28         1.02
+Energy from VDD, output falling, 12 fF (fJ)  -3.485      -3.228        1.08
+===========================================  ==========  ============  =====
 
-===========================================  ============
-Figure                                       sg13g2_inv_4
-===========================================  ============
-Area (um2)                                   10.89
-Rise delay at 4 fF (ps)                      28.47
-Rise delay at 12 fF (ps)                     36.89
-Rise delay at 30 fF (ps)                     50.27
-Fall delay at 4 fF (ps)                      27.28
-Fall delay at 12 fF (ps)                     34.65
-Fall delay at 30 fF (ps)                     45.99
-Input capacitance (fF)                       12.22
-Leakage, mean of input states (pW)           232
-Energy from VDD, output rising, 12 fF (fJ)   31.28
-Energy from VDD, output falling, 12 fF (fJ)  -3.228
-===========================================  ============
+eph_inv_x4 takes 7 sites where sg13g2_inv_4 takes 6 sites, and with the taller
+row that is 1.81 times the area. Its delays are 1 to 2% longer than the kit's at
+the three loads, its input capacitance is 1.05 times the kit's, and a rising
+output draws 1.02 times the kit's energy from VDD.
+
+Both cells have the same devices with the same diffusions, 2.96 um of NMOS and
+4.48 um of PMOS, so the figures differ by the wiring alone. The extracted wiring
+of A has 0.41 fF more to the rails than the kit's, and 0.13 fF more to Y, which
+counts twice because Y moves the other way. That makes 0.67 fF, and the input
+capacitance is 0.67 fF above the kit's. The coupling also holds the output back,
+which lengthens the delays. A rising Y draws 0.67 fJ more from VDD than the
+kit's. The difference in wiring from Y to VSS counts once in it, at C VDD2, and
+the difference in coupling to A counts twice, at 2 C VDD2, which makes 0.50 fJ.
 
 eph_buf_x2 and sg13g2_buf_2
 ---------------------------
 
-eph_buf_x2 is not in the library yet, so this run left it out. The table gives
-the kit's side alone.
+===========================================  ==========  ============  =====
+Figure                                       eph_buf_x2  sg13g2_buf_2  Ratio
+===========================================  ==========  ============  =====
+Area (um2)                                   16.93       9.072         1.87
+Rise delay at 4 fF (ps)                      68.84       71.04         0.97
+Rise delay at 12 fF (ps)                     81.43       83.96         0.97
+Rise delay at 30 fF (ps)                     107.2       109.9         0.98
+Fall delay at 4 fF (ps)                      74.61       75.79         0.98
+Fall delay at 12 fF (ps)                     86.53       88.07         0.98
+Fall delay at 30 fF (ps)                     108.5       110.3         0.98
+Input capacitance (fF)                       3.334       3.035         1.10
+Leakage, mean of input states (pW)           174         166.8         1.04
+Energy from VDD, output rising, 12 fF (fJ)   25.27       24.99         1.01
+Energy from VDD, output falling, 12 fF (fJ)  13.11       11.72         1.12
+===========================================  ==========  ============  =====
 
-===========================================  ============
-Figure                                       sg13g2_buf_2
-===========================================  ============
-Area (um2)                                   9.072
-Rise delay at 4 fF (ps)                      71.04
-Rise delay at 12 fF (ps)                     83.96
-Rise delay at 30 fF (ps)                     109.9
-Fall delay at 4 fF (ps)                      75.79
-Fall delay at 12 fF (ps)                     88.07
-Fall delay at 30 fF (ps)                     110.3
-Input capacitance (fF)                       3.035
-Leakage, mean of input states (pW)           166.8
-Energy from VDD, output rising, 12 fF (fJ)   24.99
-Energy from VDD, output falling, 12 fF (fJ)  11.72
-===========================================  ============
+eph_buf_x2 takes 6 sites where sg13g2_buf_2 takes 5 sites, and with the taller
+row that is 1.87 times the area. Its delays are 2 to 3% shorter than the kit's
+at the three loads, its input capacitance is 1.10 times the kit's, and a rising
+output draws 1.01 times the kit's energy from VDD.
+
+Our cell's devices are 2.22 um of NMOS and 3.36 um of PMOS, the kit's 2.12 um
+and 3.24 um.
 
 eph_tie and sg13g2_tiehi + sg13g2_tielo
 ---------------------------------------
 
-eph_tie is not in the library yet, so this run left it out. The table gives the
-kit's side alone.
+============  =======  ===========================  =====
+Figure        eph_tie  sg13g2_tiehi + sg13g2_tielo  Ratio
+============  =======  ===========================  =====
+Area (um2)    16.93    14.52                        1.17
+Leakage (pW)  52.77    107.5                        0.49
+============  =======  ===========================  =====
 
-============  ===========================
-Figure        sg13g2_tiehi + sg13g2_tielo
-============  ===========================
-Area (um2)    14.52
-Leakage (pW)  107.5
-============  ===========================
+The kit's column adds up sg13g2_tiehi and sg13g2_tielo, since one eph_tie
+replaces one of each.
+
+eph_tie gives both levels in 6 sites, where sg13g2_tiehi and sg13g2_tielo take 8
+sites together. That is 1.17 times their area, and its leakage is 52.8 pW
+against their 107 pW.
 
 eph_fill and sg13g2_fill_1
 --------------------------
 
-eph_fill is not in the library yet, so this run left it out. The table gives the
-kit's side alone.
+==========  ========  =============  =====
+Figure      eph_fill  sg13g2_fill_1  Ratio
+==========  ========  =============  =====
+Area (um2)  2.822     1.814          1.56
+==========  ========  =============  =====
 
-==========  =============
-Figure      sg13g2_fill_1
-==========  =============
-Area (um2)  1.814
-==========  =============
+eph_fill and sg13g2_fill_1 both take 1 site, so the area ratio of 1.56 is the
+ratio of the row heights.
 
 The run
 -------
 
-``make compare PAIRS=eph_inv_x1`` wrote this page with ngspice-45, from the
-extracted netlists that the table names.
+``make compare`` wrote this page with ngspice-45, from the extracted netlists
+that the table names.
 
 ===================  ========================
 Netlist              SHA-256, first 12 digits
 ===================  ========================
 eph_inv_x1.spice     3178333a9605
 sg13g2_inv_1.spice   2779aabca438
+eph_inv_x4.spice     781afe137e2c
 sg13g2_inv_4.spice   f03a1798a7fa
+eph_buf_x2.spice     8c821485ec90
 sg13g2_buf_2.spice   652962ca038f
+eph_tie.spice        c9863354567e
 sg13g2_tiehi.spice   ed2f57ba8d38
 sg13g2_tielo.spice   970feef52f14
+eph_fill.spice       4d7bf2df917d
 sg13g2_fill_1.spice  aef392aa2f8d
 ===================  ========================
