@@ -207,7 +207,7 @@ and of eph_cmlbias with hand calculations.
 VDD on each output edge of eph_inv_x1 with a transient that integrates the
 supply current, within 3%.
 
-The start of eph_tie is judged by `benches/tie.py` (`make tie-start`). At
+The start of eph_tie is judged by `benches/tie.py`, which `make test` runs. At
 every PVT point of both corners it runs the extracted cell from the right and
 from the wrong state, with 70 fF on each output, and takes its operating
 point. HI and LO must end within 2% of VDD of their rails and stay there.
