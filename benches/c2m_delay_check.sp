@@ -27,6 +27,6 @@ meas tran in_fall when v(A)=0.6 fall=1
 meas tran out_fall when v(OUTP)=$&middle fall=1
 let rise_ns = (out_rise - in_rise) * 1e9
 let fall_ns = (out_fall - in_fall) * 1e9
-echo DELAYS $&rise_ns $&fall_ns
+echo DELAYS eph_c2m_x1 $&rise_ns $&fall_ns
 .endc
 .end

@@ -19,6 +19,6 @@ meas tran in_fall when v(A)=0.6 fall=1
 meas tran out_rise when v(Y)=0.6 rise=1
 let fall_ns = (out_fall - in_rise) * 1e9
 let rise_ns = (out_rise - in_fall) * 1e9
-echo DELAYS $&rise_ns $&fall_ns
+echo DELAYS eph_inv_x1 $&rise_ns $&fall_ns
 .endc
 .end

@@ -4,7 +4,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 BUILD ?= ../build/gen
 
 # Every cell's description lives in its own folder under cells/ and registers itself
-core := src/gds_writer.cpp src/layout.cpp src/lef_writer.cpp src/library.cpp src/parts.cpp
+core := src/gds_writer.cpp src/layout.cpp src/lef_writer.cpp src/library.cpp src/parts.cpp src/m2c_front_end.cpp
 cells := $(wildcard ../cells/*/*.cpp)
 headers := $(wildcard src/*.hpp)
 

@@ -582,4 +582,204 @@ library (eph_ss_1p08V_125C) {
       }
     }
   }
+  cell (eph_m2c_x2) {
+    area : 231.437;
+    dont_use : true;
+    cell_leakage_power : 1.70408e+08;
+    leakage_power () {
+      when : "!INP&INN";
+      value : 1.70433e+08;
+    }
+    leakage_power () {
+      when : "INP&!INN";
+      value : 1.70383e+08;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (VBN) {
+      direction : input;
+      is_analog : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (INP) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0172807;
+      rise_capacitance : 0.0172684;
+      fall_capacitance : 0.017293;
+      max_transition : 1;
+    }
+    pin (INN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0171908;
+      rise_capacitance : 0.0171827;
+      fall_capacitance : 0.0171989;
+      max_transition : 1;
+    }
+    pin (Z) {
+      direction : output;
+      function : "INP";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+      timing () {
+        related_pin : "INP";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.272407, 0.281391, 0.296828, 0.322291, 0.368408", \
+            "0.277948, 0.286937, 0.302375, 0.327843, 0.373963", \
+            "0.310433, 0.31944, 0.334909, 0.360393, 0.406508", \
+            "0.411267, 0.420487, 0.436265, 0.462021, 0.508188", \
+            "0.620337, 0.631807, 0.651367, 0.681727, 0.730617" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.041244, 0.046, 0.055708, 0.077395, 0.13179", \
+            "0.041285, 0.046029, 0.05574, 0.077423, 0.131801", \
+            "0.041432, 0.046199, 0.055867, 0.077511, 0.131842", \
+            "0.043419, 0.048092, 0.05754, 0.078701, 0.13238", \
+            "0.06052, 0.06559, 0.07508, 0.09378, 0.14119" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.250011, 0.258579, 0.273442, 0.297823, 0.339821", \
+            "0.253059, 0.261628, 0.276493, 0.300877, 0.342873", \
+            "0.269097, 0.277682, 0.292563, 0.316958, 0.358956", \
+            "0.307969, 0.31719, 0.333006, 0.358385, 0.400889", \
+            "0.327407, 0.338497, 0.357547, 0.387437, 0.434107" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.041185, 0.045681, 0.054527, 0.072757, 0.11511", \
+            "0.041204, 0.04571, 0.054553, 0.072779, 0.115119", \
+            "0.0414, 0.045882, 0.054697, 0.072884, 0.115171", \
+            "0.047055, 0.051398, 0.059773, 0.076819, 0.117258", \
+            "0.06291, 0.0678, 0.0769, 0.09363, 0.13025" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "INP";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0178587, 0.0179159, 0.0179316, 0.0180096, 0.0181887", \
+            "0.0179087, 0.0179287, 0.0179373, 0.0180111, 0.0181849", \
+            "0.0182938, 0.0182659, 0.0182422, 0.0182698, 0.0183961", \
+            "0.0199569, 0.0198338, 0.0196754, 0.0195097, 0.0194648", \
+            "0.0246528, 0.0242815, 0.0237621, 0.023158, 0.0227678" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0158164, 0.0157805, 0.0157905, 0.0158991, 0.0161307", \
+            "0.015834, 0.0157945, 0.0157999, 0.0159028, 0.0161325", \
+            "0.0161511, 0.0160857, 0.0160586, 0.0161133, 0.0163035", \
+            "0.0177058, 0.0175271, 0.0173256, 0.0171596, 0.0171895", \
+            "0.0221013, 0.0216754, 0.0210928, 0.0204835, 0.0201857" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "INN";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.272407, 0.281391, 0.296828, 0.322291, 0.368408", \
+            "0.277948, 0.286937, 0.302375, 0.327843, 0.373963", \
+            "0.310433, 0.31944, 0.334909, 0.360393, 0.406508", \
+            "0.411267, 0.420487, 0.436265, 0.462021, 0.508188", \
+            "0.620337, 0.631807, 0.651367, 0.681727, 0.730617" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.041244, 0.046, 0.055708, 0.077395, 0.13179", \
+            "0.041285, 0.046029, 0.05574, 0.077423, 0.131801", \
+            "0.041432, 0.046199, 0.055867, 0.077511, 0.131842", \
+            "0.043419, 0.048092, 0.05754, 0.078701, 0.13238", \
+            "0.06052, 0.06559, 0.07508, 0.09378, 0.14119" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.250011, 0.258579, 0.273442, 0.297823, 0.339821", \
+            "0.253059, 0.261628, 0.276493, 0.300877, 0.342873", \
+            "0.269097, 0.277682, 0.292563, 0.316958, 0.358956", \
+            "0.307969, 0.31719, 0.333006, 0.358385, 0.400889", \
+            "0.327407, 0.338497, 0.357547, 0.387437, 0.434107" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.041185, 0.045681, 0.054527, 0.072757, 0.11511", \
+            "0.041204, 0.04571, 0.054553, 0.072779, 0.115119", \
+            "0.0414, 0.045882, 0.054697, 0.072884, 0.115171", \
+            "0.047055, 0.051398, 0.059773, 0.076819, 0.117258", \
+            "0.06291, 0.0678, 0.0769, 0.09363, 0.13025" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "INN";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0178587, 0.0179159, 0.0179316, 0.0180096, 0.0181887", \
+            "0.0179087, 0.0179287, 0.0179373, 0.0180111, 0.0181849", \
+            "0.0182938, 0.0182659, 0.0182422, 0.0182698, 0.0183961", \
+            "0.0199569, 0.0198338, 0.0196754, 0.0195097, 0.0194648", \
+            "0.0246528, 0.0242815, 0.0237621, 0.023158, 0.0227678" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0158164, 0.0157805, 0.0157905, 0.0158991, 0.0161307", \
+            "0.015834, 0.0157945, 0.0157999, 0.0159028, 0.0161325", \
+            "0.0161511, 0.0160857, 0.0160586, 0.0161133, 0.0163035", \
+            "0.0177058, 0.0175271, 0.0173256, 0.0171596, 0.0171895", \
+            "0.0221013, 0.0216754, 0.0210928, 0.0204835, 0.0201857" \
+          );
+        }
+      }
+    }
+  }
 }

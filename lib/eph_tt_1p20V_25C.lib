@@ -582,4 +582,204 @@ library (eph_tt_1p20V_25C) {
       }
     }
   }
+  cell (eph_m2c_x2) {
+    area : 231.437;
+    dont_use : true;
+    cell_leakage_power : 2.45423e+08;
+    leakage_power () {
+      when : "!INP&INN";
+      value : 2.45616e+08;
+    }
+    leakage_power () {
+      when : "INP&!INN";
+      value : 2.4523e+08;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (VBN) {
+      direction : input;
+      is_analog : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (INP) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0181856;
+      rise_capacitance : 0.0181744;
+      fall_capacitance : 0.0181969;
+      max_transition : 1;
+    }
+    pin (INN) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0181283;
+      rise_capacitance : 0.0181174;
+      fall_capacitance : 0.0181393;
+      max_transition : 1;
+    }
+    pin (Z) {
+      direction : output;
+      function : "INP";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+      timing () {
+        related_pin : "INP";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.171893, 0.177567, 0.187429, 0.203739, 0.233195", \
+            "0.178927, 0.184607, 0.194481, 0.210804, 0.240262", \
+            "0.212045, 0.21777, 0.227723, 0.244121, 0.273589", \
+            "0.294668, 0.301101, 0.31232, 0.330174, 0.360325", \
+            "0.432377, 0.440217, 0.454377, 0.476907, 0.511277" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.026187, 0.029376, 0.035713, 0.049672, 0.084714", \
+            "0.026281, 0.029441, 0.0358, 0.049735, 0.084736", \
+            "0.026752, 0.029903, 0.036228, 0.050057, 0.08489", \
+            "0.032945, 0.036164, 0.042342, 0.055022, 0.087478", \
+            "0.0471, 0.0509, 0.05821, 0.07104, 0.09905" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.196344, 0.202197, 0.212474, 0.229036, 0.256098", \
+            "0.200173, 0.206027, 0.21631, 0.232879, 0.259942", \
+            "0.218918, 0.224791, 0.235099, 0.2517, 0.278781", \
+            "0.260178, 0.266626, 0.278028, 0.296146, 0.324563", \
+            "0.292327, 0.299887, 0.313567, 0.335557, 0.368697" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.030378, 0.033429, 0.039273, 0.050406, 0.074796", \
+            "0.03041, 0.033466, 0.039303, 0.05043, 0.07481", \
+            "0.030673, 0.033709, 0.039516, 0.050611, 0.074908", \
+            "0.036854, 0.039933, 0.045798, 0.056442, 0.079091", \
+            "0.04982, 0.05326, 0.05999, 0.07162, 0.09322" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "INP";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0224704, 0.0223329, 0.0222169, 0.0221399, 0.0220936", \
+            "0.0225546, 0.022411, 0.0222837, 0.0221939, 0.0221334", \
+            "0.0235104, 0.023329, 0.0231363, 0.0229514, 0.0227962", \
+            "0.0273299, 0.0269286, 0.0264349, 0.0258562, 0.025365", \
+            "0.0370552, 0.0361875, 0.0350172, 0.0337177, 0.0326662" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0198674, 0.0196235, 0.0194906, 0.0196093, 0.020132", \
+            "0.0199544, 0.019706, 0.019564, 0.019672, 0.0201845", \
+            "0.0206902, 0.0204112, 0.0202144, 0.0202423, 0.0206897", \
+            "0.0240391, 0.0235221, 0.0229747, 0.0226152, 0.0227793", \
+            "0.0330382, 0.03208, 0.0308112, 0.0296621, 0.0292584" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "INN";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.171893, 0.177567, 0.187429, 0.203739, 0.233195", \
+            "0.178927, 0.184607, 0.194481, 0.210804, 0.240262", \
+            "0.212045, 0.21777, 0.227723, 0.244121, 0.273589", \
+            "0.294668, 0.301101, 0.31232, 0.330174, 0.360325", \
+            "0.432377, 0.440217, 0.454377, 0.476907, 0.511277" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.026187, 0.029376, 0.035713, 0.049672, 0.084714", \
+            "0.026281, 0.029441, 0.0358, 0.049735, 0.084736", \
+            "0.026752, 0.029903, 0.036228, 0.050057, 0.08489", \
+            "0.032945, 0.036164, 0.042342, 0.055022, 0.087478", \
+            "0.0471, 0.0509, 0.05821, 0.07104, 0.09905" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.196344, 0.202197, 0.212474, 0.229036, 0.256098", \
+            "0.200173, 0.206027, 0.21631, 0.232879, 0.259942", \
+            "0.218918, 0.224791, 0.235099, 0.2517, 0.278781", \
+            "0.260178, 0.266626, 0.278028, 0.296146, 0.324563", \
+            "0.292327, 0.299887, 0.313567, 0.335557, 0.368697" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.030378, 0.033429, 0.039273, 0.050406, 0.074796", \
+            "0.03041, 0.033466, 0.039303, 0.05043, 0.07481", \
+            "0.030673, 0.033709, 0.039516, 0.050611, 0.074908", \
+            "0.036854, 0.039933, 0.045798, 0.056442, 0.079091", \
+            "0.04982, 0.05326, 0.05999, 0.07162, 0.09322" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "INN";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0224704, 0.0223329, 0.0222169, 0.0221399, 0.0220936", \
+            "0.0225546, 0.022411, 0.0222837, 0.0221939, 0.0221334", \
+            "0.0235104, 0.023329, 0.0231363, 0.0229514, 0.0227962", \
+            "0.0273299, 0.0269286, 0.0264349, 0.0258562, 0.025365", \
+            "0.0370552, 0.0361875, 0.0350172, 0.0337177, 0.0326662" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0198674, 0.0196235, 0.0194906, 0.0196093, 0.020132", \
+            "0.0199544, 0.019706, 0.019564, 0.019672, 0.0201845", \
+            "0.0206902, 0.0204112, 0.0202144, 0.0202423, 0.0206897", \
+            "0.0240391, 0.0235221, 0.0229747, 0.0226152, 0.0227793", \
+            "0.0330382, 0.03208, 0.0308112, 0.0296621, 0.0292584" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -34,3 +34,21 @@ def figures(text):
         except ValueError:
             continue
     return found
+
+
+def by_cell(text):
+    """{cell: {name: [values]}} of a deck that prints 'CELL name' ahead of each cell's figures, in the order printed."""
+    found, cell = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["CELL"]:
+            if len(words) != 2 or words[1] in found:
+                raise ValueError(f"garbled or repeated cell line: {line!r}")
+            cell = words[1]
+            found[cell] = {}
+        elif FIGURE.fullmatch(line):
+            if cell is None:
+                raise ValueError(f"a figure ahead of every cell line: {line!r}")
+            for name, values in figures(line).items():
+                found[cell].setdefault(name, []).extend(values)
+    return found

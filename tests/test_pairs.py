@@ -4,7 +4,7 @@ from cases import pair_fingers as cases
 from cases import pair_layouts, pair_views
 from checks import library, pairs
 
-BUILT = ("eph_cmlbias", "eph_c2m_x1", "eph_m2c_x1")
+BUILT = ("eph_cmlbias", "eph_c2m_x1", "eph_m2c_x1", "eph_m2c_x2")
 
 
 def extracted(cell):
@@ -186,7 +186,8 @@ def test_either_order_of_a_line_matches(tmp_path):
     assert pairs.check_cell("eph_cmlbias", extracted("eph_cmlbias"), schematic=schematic) == (pytest.approx(0.88), [])
 
 
-@pytest.mark.parametrize("cell,line", [("eph_cmlbias", "M1 M2"), ("eph_m2c_x1", "M1 M2"), ("eph_m2c_x1", "M5 M6")])
+@pytest.mark.parametrize("cell,line", [("eph_cmlbias", "M1 M2"), ("eph_m2c_x1", "M1 M2"), ("eph_m2c_x1", "M5 M6"), ("eph_m2c_x2", "M1 M2"),
+                                       ("eph_m2c_x2", "M5 M6")])
 def test_a_line_naming_the_pmos_mirror_fails(tmp_path, cell, line):
     mirror = "M3 M4" if line == "M1 M2" else "M7 M8"
     schematic = tmp_path / f"{cell}.cdl"

@@ -1,13 +1,16 @@
 // Unit tests of the stream writer and the cell builder
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <functional>
 #include <iostream>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "../src/library.hpp"
+#include "../src/m2c_front_end.hpp"
 #include "../src/parts.hpp"
 #include "../src/gds_writer.hpp"
 #include "../src/lef_writer.hpp"
@@ -170,6 +173,33 @@ int main() {
             if (s.net == "tb") apart = apart && s.rect.x0 > tail.upper_left.activ.x1;
         }
         expect(apart, "each half of a split tail has its drain net over itself only");
+    }
+
+    // The m2c front end moves only by whole sites, and eph_m2c_x2 draws eph_m2c_x1's three sites to the right
+    expect(throws<LayoutError>([] {
+        CellBuilder cell("probe", 82);
+        cells::m2c_front_end(cell, cells::m2c_first_inverter(cell, 1), row::site + 5);
+    }, "whole number of sites"), "an m2c front end shifted 5 nm off the sites is refused");
+    {
+        const auto built = [](const std::string& name) {
+            for (const auto& entry : cells::library())
+                if (entry.name == name) return entry.build().cell;
+            throw std::runtime_error("no cell " + name);
+        };
+        // Nets wholly within the front end
+        const std::vector<std::string> nets{"INP", "INN", "xy", "xw", "ty", "tw", "w", "wb", "m", "vbf", "f1", "f2", "f3"};
+        const auto front = [&](const Cell& cell, Nm shift) {
+            std::vector<std::string> shapes;
+            for (const Shape& s : cell.shapes)
+                if (std::find(nets.begin(), nets.end(), s.net) != nets.end())
+                    shapes.push_back(std::string(s.layer.name) + " " + s.net + " " + std::to_string(s.rect.x0 - shift) + " " + std::to_string(s.rect.y0) + " " +
+                                     std::to_string(s.rect.x1 - shift) + " " + std::to_string(s.rect.y1));
+            std::sort(shapes.begin(), shapes.end());
+            return shapes;
+        };
+        const auto x1 = front(built("eph_m2c_x1"), 0);
+        expect(!x1.empty() && x1 == front(built("eph_m2c_x2"), 3 * row::site), "eph_m2c_x2's front end is eph_m2c_x1's moved by three sites");
+        expect(x1 != front(built("eph_m2c_x2"), 2 * row::site), "the front-end comparison tells a move of two sites from three");
     }
 
     // Top and bottom edges: vias, Metal2 and Metal3 keep the power grid's via band, Metal1 stays inside, the rails pass.

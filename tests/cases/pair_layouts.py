@@ -27,6 +27,9 @@ STRIPES = {
     "eph_c2m_x1": {"MA": ((11.24, 1.23), "MA MB", "OUTN"), "MB": ((12.26, 1.23), "MA MB", "OUTP")},
     "eph_m2c_x1": {"M1": ((4.96, 1.23), "M1 M2", "xy"), "M2": ((5.98, 1.23), "M1 M2", "y"),
                    "M5": ((9.56, 1.23), "M5 M6", "xw"), "M6": ((10.58, 1.23), "M5 M6", "w")},
+    # The same front end three sites to the right
+    "eph_m2c_x2": {"M1": ((6.40, 1.23), "M1 M2", "xy"), "M2": ((7.42, 1.23), "M1 M2", "y"),
+                   "M5": ((11.00, 1.23), "M5 M6", "xw"), "M6": ((12.02, 1.23), "M5 M6", "w")},
 }
 # A cut through the pair's middle source, clear of its contacts, Metal1 and gates: M1 lies right of it
 CMLBIAS_MIDDLE_CUT_UM = 7.05

@@ -7,6 +7,7 @@ PAIRS = {
     "eph_cmlbias": [("rep", "o1", "ref", "VBN", "ta")],
     "eph_c2m_x1": [("ap", "OUTN", "an", "OUTP", "t")],
     "eph_m2c_x1": [("INP", "xy", "INN", "y", "ty"), ("INN", "xw", "INP", "w", "tw")],
+    "eph_m2c_x2": [("INP", "xy", "INN", "y", "ty"), ("INN", "xw", "INP", "w", "tw")],
 }
 
 
