@@ -41,10 +41,14 @@ def devices(cell):
     return cdl.devices(setup.ROOT / "cells" / cell / f"{cell}.cdl", cell)
 
 
-def spec_rows(cell):
+def spec_rows(cell, run):
+    """[(row, its values for the cell)] of every row that names the cell or whose bench measured it."""
     rows = []
     for path in (setup.ROOT / "signoff" / "eph.limits.toml", setup.ROOT / "signoff" / "eph.toml"):
-        rows += [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("cell") == cell]
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            values = measured.row_values(run, row, cell)
+            if row.get("cell") == cell or values:
+                rows.append((row, values))
     return rows
 
 
@@ -137,17 +141,16 @@ def page(cell, corners, paths, run):
     lines.append("")
 
     # Specification
-    rows = spec_rows(cell)
+    rows = spec_rows(cell, run)
     lines += ["## Specification", ""]
     if rows:
         lines += [f"The figures were measured by `signoff run signoff/eph.toml` (signoff {run.version}, verdict {run.verdict}) on the "
                   f"extracted cell, whose GDS hashed to {run.inputs[f'build/gds/{cell}.gds'][:12]} in that run. "
                   "A row that the run did not measure stays open in `signoff/pending`.", "",
                   "| Row | Limit | Least | Greatest | Status |", "|---|---|---|---|---|"]
-        for row in rows:
+        for row, values in rows:
             limit = ", ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",
                                                 f"at most {row['max']:g}" if "max" in row else "") if part)
-            values = run.rows.get(row["name"], [])
             if values:
                 least, greatest = measured.span(values)
                 lines.append(f"| {row['name']} | {limit} {row.get('unit', '')} | {least.value:.4g} at {least.where} | "

@@ -122,3 +122,54 @@ def bench_figure(run, bench, name):
     if not found:
         raise MeasuredError(f"no run of the bench {bench} left a log in {folder}")
     return found
+
+
+CELL_LINE = re.compile(r"^CELL\b.*$", re.M)
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+def cell_blocks(log):
+    """{cell: text} of a bench log that prints 'CELL name' ahead of each cell's figures; {} for one that prints none."""
+    text = log.read_text()
+    heads = list(CELL_LINE.finditer(text))
+    if not heads:
+        return {}
+    if FIGURE_LINE.search(text, 0, heads[0].start()):
+        raise MeasuredError(f"{log} prints a figure ahead of its first CELL line")
+    blocks = {}
+    for head, following in zip(heads, [*heads[1:], None]):
+        words = head[0].split()
+        if len(words) != 2 or words[1] in blocks:
+            raise MeasuredError(f"{log}: garbled or repeated line {head[0]!r}")
+        blocks[words[1]] = text[head.end():following.start() if following else len(text)]
+    return blocks
+
+
+def row_values(run, row, cell):
+    """[Value] of a row that belong to one cell.
+
+    A bench that measures several cells prints 'CELL name' ahead of each
+    cell's figures. Its values for one cell are read from its logs at the
+    points where the row has values, and each point must hold as many values
+    in the logs as in values.csv. A bench without such lines measures the
+    row's own cell alone.
+    """
+    values = run.rows.get(row["name"], [])
+    bench, _, name = row["figure"].partition(".")
+    folder = run.folder / "spec" / bench
+    logs = {point(log.parent.name): cell_blocks(log) for log in sorted(folder.glob("*/run.log"))} if folder.is_dir() else {}
+    split = {where: blocks for where, blocks in logs.items() if blocks}
+    if not split:
+        return values if row.get("cell") == cell else []
+    found = []
+    for where in dict.fromkeys(one.where for one in values):
+        if where not in split:
+            raise MeasuredError(f"{row['name']} has values at {where}, where the {bench} bench left no log of its cells")
+        printed = {one: [_number(text, f"{bench} at {where}: {name} of {one}") for key, text in FIGURE_LINE.findall(block) if key == name]
+                   for one, block in split[where].items()}
+        expected = sum(one.where == where for one in values)
+        if sum(map(len, printed.values())) != expected:
+            raise MeasuredError(f"the {bench} bench at {where} prints {sum(map(len, printed.values()))} values of {name} "
+                                f"under its cells, and values.csv holds {expected}")
+        found += [Value(where, value) for value in printed.get(cell, [])]
+    return found
