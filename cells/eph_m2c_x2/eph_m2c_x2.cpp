@@ -13,9 +13,9 @@ namespace {
 using namespace row;
 using sg13g2::Metal1;
 
-// Output inverter, yb to Z, whose left cell edge is at x. The drains of the
-// middle and right fingers join on Metal2 straps, since the source column
-// between them runs to its rail.
+// Output inverter, yb to Z, whose left cell edge is at x. Each device's two
+// drain columns join on a Metal2 strap, since the source column between them
+// runs to its rail.
 constexpr int output_fingers = 4;
 constexpr Nm nmos_drain_strap = 840;
 constexpr Nm pmos_drain_strap = 4830;  // above the via pads of Z's pin tracks by more than M2.b
