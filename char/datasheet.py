@@ -59,10 +59,15 @@ def drawn_layers(cell, path=None):
 
 
 def spec_rows(cell, run):
-    """[(row, its values for the cell)] of every row that names the cell or whose bench measured it."""
+    """[(row, its values for the cell)] of every row that names the cell or whose bench measured it.
+    Without a run only the rows that name the cell are known, and a cell that one names fails."""
     rows = []
     for path in (setup.ROOT / "signoff" / "eph.limits.toml", setup.ROOT / "signoff" / "eph.toml"):
         for row in tomllib.loads(path.read_text()).get("spec", []):
+            if run is None:
+                if row.get("cell") == cell:
+                    raise measured.MeasuredError(f"the row {row['name']} names {cell}, and no signoff run was given to quote")
+                continue
             values = measured.row_values(run, row, cell)
             if row.get("cell") == cell or values:
                 rows.append((row, values))

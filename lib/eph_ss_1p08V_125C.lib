@@ -150,6 +150,228 @@ library (eph_ss_1p08V_125C) {
       }
     }
   }
+  cell (eph_inv_x4) {
+    area : 19.7568;
+    cell_footprint : "inv";
+    cell_leakage_power : 1213.55;
+    leakage_power () {
+      when : "!A";
+      value : 527.145;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1899.95;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0124137;
+      rise_capacitance : 0.0124144;
+      fall_capacitance : 0.0124131;
+      max_transition : 1;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.017307, 0.021694, 0.030979, 0.050882, 0.094292", \
+            "0.032976, 0.038645, 0.048182, 0.068235, 0.112007", \
+            "0.052808, 0.064157, 0.083224, 0.112165, 0.157173", \
+            "0.076032, 0.095866, 0.130309, 0.183726, 0.26005", \
+            "0.100687, 0.131917, 0.187757, 0.278107, 0.412067" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.010674, 0.016025, 0.028387, 0.056171, 0.117933", \
+            "0.017601, 0.020591, 0.030025, 0.056178, 0.117934", \
+            "0.037008, 0.043218, 0.053765, 0.071463, 0.121388", \
+            "0.070354, 0.082279, 0.102047, 0.131511, 0.174571", \
+            "0.127827, 0.147984, 0.183, 0.23673, 0.31162" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.01613, 0.019865, 0.027729, 0.044592, 0.081437", \
+            "0.031757, 0.036924, 0.045518, 0.062591, 0.099763", \
+            "0.052802, 0.063149, 0.080547, 0.10692, 0.146292", \
+            "0.080412, 0.098806, 0.130546, 0.179469, 0.249127", \
+            "0.115787, 0.145387, 0.197877, 0.281827, 0.404977" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.008457, 0.012778, 0.022605, 0.044741, 0.093964", \
+            "0.015093, 0.01757, 0.024577, 0.044743, 0.093965", \
+            "0.033497, 0.038765, 0.047533, 0.061361, 0.098629", \
+            "0.066355, 0.076833, 0.09378, 0.118504, 0.15377", \
+            "0.123994, 0.142623, 0.17398, 0.22045, 0.28354" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0118943, 0.0122058, 0.0125842, 0.0128985, 0.013119", \
+            "0.011358, 0.0115029, 0.0117763, 0.0121871, 0.0125921", \
+            "0.0115105, 0.0115083, 0.0115627, 0.0117464, 0.0120829", \
+            "0.0127265, 0.0125462, 0.0123197, 0.0121205, 0.0120536", \
+            "0.0164826, 0.0160168, 0.0153257, 0.0144933, 0.013668" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "-0.00221026, -0.00183699, -0.00147219, -0.00120692, -0.00102771", \
+            "-0.00286734, -0.00265844, -0.00230582, -0.00185949, -0.00148061", \
+            "-0.00270509, -0.00268849, -0.00259951, -0.00235417, -0.00196477", \
+            "-0.00142441, -0.00159141, -0.00180757, -0.0019942, -0.00202372", \
+            "0.0024454, 0.00202154, 0.00136589, 0.000537, -0.000307634" \
+          );
+        }
+      }
+    }
+  }
+  cell (eph_buf_x2) {
+    area : 16.9344;
+    cell_footprint : "buf";
+    cell_leakage_power : 910.231;
+    leakage_power () {
+      when : "!A";
+      value : 1081.89;
+    }
+    leakage_power () {
+      when : "A";
+      value : 738.572;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00321582;
+      rise_capacitance : 0.00321566;
+      fall_capacitance : 0.00321599;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.070487, 0.08118, 0.101025, 0.141274, 0.22815", \
+            "0.088383, 0.098995, 0.118736, 0.159046, 0.246027", \
+            "0.133747, 0.144233, 0.163788, 0.204056, 0.291236", \
+            "0.213515, 0.227164, 0.249005, 0.289553, 0.376279", \
+            "0.325187, 0.344667, 0.373857, 0.418657, 0.504917" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.021826, 0.031397, 0.054439, 0.108818, 0.231912", \
+            "0.021855, 0.031445, 0.054466, 0.108828, 0.231917", \
+            "0.023445, 0.032375, 0.054826, 0.108892, 0.23192", \
+            "0.037573, 0.04495, 0.063134, 0.112391, 0.232767", \
+            "0.06337, 0.07177, 0.08742, 0.12713, 0.23874" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.078814, 0.089974, 0.109245, 0.145213, 0.219801", \
+            "0.096069, 0.107141, 0.126375, 0.162411, 0.237051", \
+            "0.140308, 0.151232, 0.170412, 0.206576, 0.281422", \
+            "0.218669, 0.232218, 0.25392, 0.291561, 0.36671", \
+            "0.323227, 0.341637, 0.369697, 0.412527, 0.489137" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.023943, 0.032349, 0.050908, 0.093261, 0.190167", \
+            "0.023976, 0.032402, 0.050944, 0.093268, 0.19017", \
+            "0.025013, 0.033146, 0.051385, 0.09341, 0.190187", \
+            "0.038837, 0.045693, 0.06106, 0.099077, 0.192129", \
+            "0.06483, 0.07212, 0.08568, 0.11721, 0.20196" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.00629786, 0.00653274, 0.00682029, 0.00701587, 0.00710089", \
+            "0.0061313, 0.00633602, 0.00658839, 0.00680473, 0.00692228", \
+            "0.00595083, 0.00608051, 0.00627361, 0.00649573, 0.00668115", \
+            "0.00608548, 0.00613549, 0.00625486, 0.00643695, 0.00664037", \
+            "0.00701054, 0.00692466, 0.00692897, 0.00702481, 0.00718907" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0102973, 0.0105347, 0.0108092, 0.0109868, 0.0110708", \
+            "0.0101137, 0.0103269, 0.0105887, 0.010788, 0.0108854", \
+            "0.00994765, 0.0100851, 0.010299, 0.010532, 0.0107014", \
+            "0.0101, 0.0101398, 0.0102687, 0.010473, 0.0106841", \
+            "0.0110448, 0.0109215, 0.0109092, 0.0110147, 0.0111979" \
+          );
+        }
+      }
+    }
+  }
   cell (eph_tap) {
     area : 5.6448;
     dont_touch : true;
@@ -780,6 +1002,74 @@ library (eph_ss_1p08V_125C) {
           );
         }
       }
+    }
+  }
+  cell (eph_tie) {
+    area : 16.9344;
+    cell_leakage_power : 12.5203;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+    }
+  }
+  cell (eph_fill) {
+    area : 2.8224;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (eph_fill_2) {
+    area : 5.6448;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (eph_fill_4) {
+    area : 11.2896;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
     }
   }
 }

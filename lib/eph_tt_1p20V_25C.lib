@@ -150,6 +150,228 @@ library (eph_tt_1p20V_25C) {
       }
     }
   }
+  cell (eph_inv_x4) {
+    area : 19.7568;
+    cell_footprint : "inv";
+    cell_leakage_power : 231.991;
+    leakage_power () {
+      when : "!A";
+      value : 149.925;
+    }
+    leakage_power () {
+      when : "A";
+      value : 314.057;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0128903;
+      rise_capacitance : 0.0128906;
+      fall_capacitance : 0.01289;
+      max_transition : 1;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.012289, 0.015053, 0.021016, 0.033827, 0.061621", \
+            "0.02399, 0.028902, 0.03723, 0.050552, 0.078509", \
+            "0.036116, 0.045205, 0.061026, 0.08572, 0.12165", \
+            "0.0496, 0.064254, 0.090504, 0.133211, 0.197163", \
+            "0.062338, 0.084437, 0.124687, 0.191907, 0.296787" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.006865, 0.010312, 0.018307, 0.03627, 0.076228", \
+            "0.01552, 0.018473, 0.023573, 0.037806, 0.076229", \
+            "0.030735, 0.03644, 0.046081, 0.061102, 0.088406", \
+            "0.056395, 0.066261, 0.083451, 0.110357, 0.149283", \
+            "0.103036, 0.118442, 0.146132, 0.19108, 0.25837" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.011349, 0.013574, 0.018334, 0.028492, 0.050573", \
+            "0.023327, 0.027646, 0.034948, 0.046226, 0.068475", \
+            "0.037228, 0.045482, 0.059675, 0.081571, 0.113085", \
+            "0.055223, 0.068951, 0.09326, 0.132109, 0.18925", \
+            "0.078397, 0.099607, 0.137857, 0.200767, 0.296937" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.005082, 0.007693, 0.013591, 0.026952, 0.05662", \
+            "0.013063, 0.015371, 0.019307, 0.028994, 0.056625", \
+            "0.027642, 0.032313, 0.040021, 0.051718, 0.07072", \
+            "0.053141, 0.061733, 0.076179, 0.097987, 0.128643", \
+            "0.100035, 0.114124, 0.138675, 0.17704, 0.2321" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0147271, 0.0150626, 0.0155922, 0.0161291, 0.0165549", \
+            "0.0143688, 0.0144537, 0.0146628, 0.0150706, 0.0156291", \
+            "0.0153852, 0.01524, 0.0150833, 0.0150193, 0.0151755", \
+            "0.0190536, 0.0185965, 0.0179295, 0.017147, 0.0164227", \
+            "0.0290915, 0.0282147, 0.0267579, 0.0247421, 0.0224235" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "-0.00336796, -0.00291728, -0.00237685, -0.00192057, -0.00157099", \
+            "-0.00398227, -0.00383635, -0.00348468, -0.00295974, -0.00239826", \
+            "-0.00302077, -0.00313657, -0.00323952, -0.00321366, -0.00292585", \
+            "0.000590085, 0.000137652, -0.000521251, -0.00127214, -0.00190833", \
+            "0.0105851, 0.00969207, 0.00820291, 0.00613948, 0.00380699" \
+          );
+        }
+      }
+    }
+  }
+  cell (eph_buf_x2) {
+    area : 16.9344;
+    cell_footprint : "buf";
+    cell_leakage_power : 173.994;
+    leakage_power () {
+      when : "!A";
+      value : 194.51;
+    }
+    leakage_power () {
+      when : "A";
+      value : 153.477;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00333394;
+      rise_capacitance : 0.00333363;
+      fall_capacitance : 0.00333424;
+      max_transition : 1;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.044452, 0.051299, 0.064017, 0.089767, 0.145238", \
+            "0.0621, 0.068836, 0.081433, 0.107207, 0.162808", \
+            "0.099986, 0.107458, 0.120397, 0.146077, 0.201622", \
+            "0.15531, 0.165445, 0.181149, 0.207767, 0.262962", \
+            "0.230767, 0.244277, 0.265667, 0.297357, 0.352927" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.013808, 0.020014, 0.03492, 0.070083, 0.149712", \
+            "0.013889, 0.020115, 0.034964, 0.070091, 0.149716", \
+            "0.018447, 0.02364, 0.036863, 0.070632, 0.149747", \
+            "0.030035, 0.035246, 0.046079, 0.075407, 0.151505", \
+            "0.04899, 0.05536, 0.06667, 0.09025, 0.15775" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.05101, 0.058023, 0.069992, 0.091919, 0.136735", \
+            "0.0677, 0.074613, 0.086525, 0.108512, 0.1534", \
+            "0.104864, 0.112369, 0.124837, 0.147119, 0.192075", \
+            "0.157596, 0.167277, 0.182446, 0.20683, 0.252534", \
+            "0.224417, 0.237017, 0.257067, 0.286687, 0.334917" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.01513, 0.02029, 0.03153, 0.056954, 0.115118", \
+            "0.015184, 0.020356, 0.031594, 0.056974, 0.115125", \
+            "0.019236, 0.023786, 0.033912, 0.057999, 0.115316", \
+            "0.030991, 0.035492, 0.044372, 0.065435, 0.119242", \
+            "0.0504, 0.05554, 0.06476, 0.0827, 0.12936" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.00773049, 0.00803533, 0.00841692, 0.00869915, 0.00884369", \
+            "0.00744094, 0.00768018, 0.00798573, 0.00829165, 0.00850617", \
+            "0.00741127, 0.0075164, 0.00771419, 0.00797873, 0.00824175", \
+            "0.0081779, 0.00812208, 0.00817799, 0.00834483, 0.00858723", \
+            "0.010865, 0.0104897, 0.010308, 0.0102988, 0.0104286" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.01, 0.05, 0.15, 0.4, 1");
+          index_2 ("0.0005, 0.004, 0.012, 0.03, 0.07");
+          values ( \
+            "0.0128237, 0.0131215, 0.0134819, 0.0137244, 0.013846", \
+            "0.0125583, 0.0128068, 0.0131096, 0.013389, 0.0135571", \
+            "0.0125497, 0.012657, 0.0128773, 0.0131663, 0.0134171", \
+            "0.0134126, 0.0133116, 0.0133716, 0.013571, 0.0138335", \
+            "0.0162367, 0.015781, 0.0155443, 0.0155475, 0.0157135" \
+          );
+        }
+      }
+    }
+  }
   cell (eph_tap) {
     area : 5.6448;
     dont_touch : true;
@@ -780,6 +1002,74 @@ library (eph_tt_1p20V_25C) {
           );
         }
       }
+    }
+  }
+  cell (eph_tie) {
+    area : 16.9344;
+    cell_leakage_power : 52.7744;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (HI) {
+      direction : output;
+      function : "1";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+    }
+    pin (LO) {
+      direction : output;
+      function : "0";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.07;
+    }
+  }
+  cell (eph_fill) {
+    area : 2.8224;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (eph_fill_2) {
+    area : 5.6448;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+  }
+  cell (eph_fill_4) {
+    area : 11.2896;
+    dont_touch : true;
+    dont_use : true;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
     }
   }
 }

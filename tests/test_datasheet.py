@@ -26,6 +26,11 @@ def test_a_tie_page_gives_its_constants_devices_and_static_power():
     assert "## Timing" not in text and "one state, no inputs" in text
 
 
+def test_a_page_of_a_cell_that_a_row_names_needs_a_run():
+    with pytest.raises(measured.MeasuredError, match="names eph_c2m_x1, and no signoff run"):
+        datasheet.page("eph_c2m_x1", CORNERS, LIBRARIES, None)
+
+
 def test_drawn_layers_of_a_written_layout(tmp_path):
     layout = db.Layout()
     cell = layout.create_cell("probe")

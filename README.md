@@ -22,11 +22,12 @@ which is why the row is 5.88 um tall instead of the kit's 3.78 um.
 | eph_cmlbias | replica bias, VBN on Metal3 | 126 | 355.6 um2 | drc, abutment, lvs, pex, lef, original, liberty, rebuilt, and its four bias rows | no | `doc/datasheets/eph_cmlbias.md` |
 | eph_c2m_x1 | CMOS A to CML OUTP/OUTN, OUTP following A | 79 | 223.0 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, c2m_swing, c2m_skew, c2m_dcd, pair_spacing | no | `doc/datasheets/eph_c2m_x1.md` |
 | eph_m2c_x1 | CML INP/INN to CMOS Z, Z following INP | 79 | 223.0 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, m2c_duty, m2c_duty_mismatch, m2c_input_balance, pair_spacing | no | `doc/datasheets/eph_m2c_x1.md` |
+| eph_m2c_x2 | CML INP/INN to CMOS Z, Z following INP, four times the output drive of eph_m2c_x1 | 82 | 231.4 um2 | drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, m2c_duty, m2c_duty_mismatch, m2c_input_balance, pair_spacing | no | `doc/datasheets/eph_m2c_x2.md` |
 
 The areas are those that `signoff run signoff/eph.toml` reported on the cells
-that `make cells` built. The central cells eph_cmlbias, eph_c2m_x1 and
-eph_m2c_x1 are complete. No cell is signed off yet, because a run is signed off
-only as a whole, and the routed block and the specification rows of the latch,
+that `make cells` built. The central cells eph_cmlbias, eph_c2m_x1,
+eph_m2c_x1 and eph_m2c_x2 are complete. No cell is signed off yet, because a
+run is signed off only as a whole, and the routed block and the specification rows of the latch,
 the flip-flop and the critical-charge study are still open. The remaining cells
 of the plan and every check that does not pass yet are listed, with their
 reasons, in `signoff/pending`. `doc/kit_comparison.rst` sets each CMOS row
@@ -50,6 +51,16 @@ and both inputs draw the same charge. The first half drives the inverters to
 Z. The second half's output, the complement, carries an equal inverter as its
 load.
 
+eph_m2c_x2 draws the same front end three sites further right, with an output
+inverter four times as wide in four fingers of eph_m2c_x1's width. Its first
+inverter is twice as wide, in two fingers, because the larger load on its
+output held Z high for 56.0 % of each period at tt with eph_m2c_x1's first
+inverter, past the duty row. The matching inverter on the complement stays as
+it is, since the charge that each input draws hardly depends on it. In the
+committed tt Liberty at 0.05 ns input slew, eph_m2c_x2's rise delay is 210.8 ps
+at 30 fF against eph_m2c_x1's 247.7 ps, and 184.6 ps against 172.9 ps at 4 fF,
+so it is the faster of the two above about 12 fF.
+
 The table gives the figures of these rows as `signoff run signoff/eph.toml`
 measured them on the extracted cells in the CI run that `doc/ci_budget.rst`
 records. A row with PVT points gives the range over its nine points at each
@@ -68,7 +79,7 @@ The least tail-node voltage of eph_c2m_x1 during a transition of A is 0.37 V at
 tt and 0.28 V at ss, and 0.22 V at the lowest of all points (ss, -55 C,
 1.08 V). Each CML cell's static supply current is its `cell_leakage_power` in
 Liberty, so that a power report of a block counts it. At tt eph_c2m_x1 draws
-245 uW, eph_m2c_x1 245 uW and eph_cmlbias 431 uW.
+245 uW, eph_m2c_x1 and eph_m2c_x2 245 uW each, and eph_cmlbias 431 uW.
 
 ## Views
 
@@ -188,21 +199,23 @@ difference of the Liberty delays at the bench's slew and load.
 `tests/faults/tail_cut.patch`, which cuts the tail of eph_c2m_x1 in its
 description and its CDL alike, must fail the c2m_swing row.
 
-The rows of eph_m2c_x1 are judged by `benches/m2c.sp`. It prints the duty cycle
-of Z for a 1 GHz input and the charge that each input draws over its step,
-from which it takes the input capacitance ratio. `tests/test_m2c_duty.py`
-compares the duty cycle at tt with a second measure, the share of time that Z
-spends above VDD/2, and `tests/test_m2c_balance.py` compares each input's
-capacitance and the ratio with the Liberty pin capacitances.
-`tests/faults/m2c_swap.patch` swaps INP and INN at both half pairs of
-eph_m2c_x1 in its description and its CDL alike, which LVS accepts, and
-signoff's logic check must fail it.
+The m2c rows are judged by `benches/m2c.sp`, which measures eph_m2c_x1 and
+eph_m2c_x2 side by side, each with inputs, a bias cell and a load of its own,
+and prints each cell's figures after a line `CELL name`. It prints the duty
+cycle of Z for a 1 GHz input and the charge that each input draws over its
+step, from which it takes the input capacitance ratio, and signoff judges
+every printed value. `tests/test_m2c_duty.py` compares each cell's duty cycle
+at tt with a second measure, the share of time that Z spends above VDD/2, and
+`tests/test_m2c_balance.py` compares each cell's input capacitances and ratio
+with the Liberty pin capacitances. `tests/faults/m2c_swap.patch` swaps INP
+and INN at both half pairs of the shared front end and in both CDLs alike,
+which LVS accepts, and signoff's logic check must fail it.
 
 The pair_spacing row is judged by `checks/pairs.py`, which signoff runs as the
 layout bench. `tests/test_char_crosscheck.py` compares one delay point of
-eph_inv_x1, of eph_c2m_x1 and of eph_m2c_x1 with a second simulation within
-1%, and `tests/test_static_power.py` compares the static power of eph_c2m_x1
-and of eph_cmlbias with hand calculations.
+eph_inv_x1, of eph_c2m_x1, of eph_m2c_x1 and of eph_m2c_x2 with a second
+simulation within 1%, and `tests/test_static_power.py` compares the static
+power of eph_c2m_x1 and of eph_cmlbias with hand calculations.
 `tests/test_energy_crosscheck.py` compares the kit comparison's energy from
 VDD on each output edge of eph_inv_x1 with a transient that integrates the
 supply current, within 3%.
