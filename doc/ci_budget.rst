@@ -9,36 +9,37 @@ Measured step times
 -------------------
 
 The times below come from one run of ``.ci/run`` on a clean clone of main at
-commit 66a7927, with an empty HOME, held to two cores with ``taskset -c 0,1``.
+commit 8e92b68, with an empty HOME, held to two cores with ``taskset -c 0,1``.
 The Python packages were installed in that run, and the system packages were
-already present. The library held eph_inv_x1, eph_tap, eph_cmlbias,
-eph_c2m_x1 and eph_m2c_x1, with the repaired checks and the tests of a user's
-block and of synthesis. The run ended with SIGNOFF OPEN after 34 minutes 14 s.
+already present. The library held the twelve cells of the README's table, the
+row cells eph_inv_x4, eph_buf_x2, eph_tie, eph_fill, eph_fill_2, eph_fill_4 and
+eph_m2c_x2 among them. The run ended with SIGNOFF OPEN after 44 minutes 9 s.
 
 ==============================  ==========  ============================================
 Step                            Time        Plan's budget on two cores
 ==============================  ==========  ============================================
 install                         0 s         2 min with the margin
-generator and cells             50 s        2 min
-characterisation                369 s       18 min
-tests and own checks            150 s       11 min, with the critical-charge study
+generator and cells             63 s        2 min
+characterisation                498 s       18 min
+tests and own checks            289 s       11 min, with the critical-charge study
 ngspice transient timing        3 s         part of the 11 min above
-signoff run, with faults        1481 s      20 min
-total                           2053 s      60 min
+signoff run, with faults        1796 s      20 min
+total                           2649 s      60 min
 ==============================  ==========  ============================================
 
 The characterisation step includes setting up the pinned Python packages and
-``signoff extract``, which were not timed apart, and 339 s of ngspice runs.
+``signoff extract``, which were not timed apart, and 469 s of ngspice runs.
 signoff runs its checks side by side, so their times overlap. Its longest were
-the specification rows, 804 s, the six planted faults, 675 s, the logic check,
-382 s, and the arcs check, 249 s. The signoff step is now over its 20 minutes,
-by about 5 minutes. In the run of adf99b3 before, it took 1064 s with five
-faults, the rows 555 s and the faults 507 s. The sixth fault, a via past a
-cell's edge, rebuilds the cells and reruns the checks like the others. The
-tests took 98 s before. They now also run OpenROAD on the LEF in four orders,
-Yosys on both Liberty files, the power grid's via script, Tian's probe on the
-bias loop and the m2c delay crosscheck, and they hold 513 cases against 113.
-The demonstrator block does not exist yet, so its 7 minutes are not measured.
+the specification rows, 1103 s, the six planted faults, 691 s, the logic check,
+408 s, and the arcs check, 353 s. The signoff step is now about 10 minutes over
+its 20. In the run of 66a7927 before, it took 1481 s, with the rows at 804 s.
+The m2c bench now measures eph_m2c_x1 and eph_m2c_x2 side by side, which
+doubles each of its runs, and the mismatch row runs it for 20 samples. The
+tests took 150 s before. They now also run the start-up bench of eph_tie at
+18 PVT points, OpenROAD's filler placement, Yosys's tie mapping and the energy
+crosscheck of the kit comparison, and they hold 707 cases against 513. CI as a
+whole keeps 16 of its 60 minutes. The demonstrator block does not exist yet, so
+its 7 minutes are not measured.
 
 Characterisation per cell and corner
 ------------------------------------
@@ -50,21 +51,24 @@ fixture gets one more run first, which finds the level that the fixture holds.
 Each run prints its own time. In the CI run above ``char/`` ran two workers on
 the two cores, and the times were these.
 
-=============  ======  =================================  ============================
-Cell           Corner  Runs                               Time of each
-=============  ======  =================================  ============================
-eph_inv_x1     tt      2 arc decks, 1 static              2.7 and 2.9 s, 0.2 s
-eph_inv_x1     ss      2 arc decks, 1 static              2.4 and 2.8 s, 0.2 s
-eph_c2m_x1     tt      4 arc decks, 1 static, 1 fixture   35.8 to 41.2 s, 1.4 s, 0.5 s
-eph_c2m_x1     ss      4 arc decks, 1 static, 1 fixture   38.7 to 40.4 s, 0.7 s, 0.5 s
-eph_m2c_x1     tt      4 arc decks, 1 static, 1 fixture   40.4 to 46.4 s, 1.8 s, 0.5 s
-eph_m2c_x1     ss      4 arc decks, 1 static, 1 fixture   44.1 to 46.3 s, 1.2 s, 0.5 s
-eph_tap        both    1 static                           0.2 s each
-eph_cmlbias    both    1 static                           0.5 and 0.4 s
-=============  ======  =================================  ============================
+==========================  ======  =================================  ============================
+Cell                        Corner  Runs                               Time of each
+==========================  ======  =================================  ============================
+eph_inv_x1                  both    2 arc decks, 1 static              2.2 to 2.4 s, 0.2 s
+eph_inv_x4                  both    2 arc decks, 1 static              5.7 to 5.9 s, 0.3 s
+eph_buf_x2                  both    2 arc decks, 1 static              4.7 to 5.5 s, 0.2 and 0.3 s
+eph_c2m_x1                  tt      4 arc decks, 1 static, 1 fixture   25.5 to 29.2 s, 1.1 s, 0.4 s
+eph_c2m_x1                  ss      4 arc decks, 1 static, 1 fixture   24.7 to 34.3 s, 0.5 s, 0.5 s
+eph_m2c_x1                  tt      4 arc decks, 1 static, 1 fixture   31.6 to 40.3 s, 1.4 s, 0.5 s
+eph_m2c_x1                  ss      4 arc decks, 1 static, 1 fixture   35.4 to 38.0 s, 0.9 s, 0.4 s
+eph_m2c_x2                  tt      4 arc decks, 1 static, 1 fixture   41.6 to 44.4 s, 2.1 s, 0.4 s
+eph_m2c_x2                  ss      4 arc decks, 1 static, 1 fixture   40.9 to 45.1 s, 1.2 s, 0.5 s
+eph_tap, eph_tie, fillers   both    1 static                           0.2 and 0.3 s each
+eph_cmlbias                 both    1 static                           0.5 and 0.4 s
+==========================  ======  =================================  ============================
 
-The 30 runs took 339 s on the two workers. A CML arc deck thus costs about 36
-to 46 s of one core, against 24 to 42 s in the run of adf99b3, and each
+The 60 runs took 469 s on the two workers, against 339 s for 30 runs in the
+run of 66a7927. A CML arc deck costs about 25 to 45 s of one core, and each
 further CML cell with four arcs adds about 5 to 6 minutes of core time to the
 characterisation step, or about 3 minutes on two cores.
 
@@ -107,6 +111,12 @@ eph_cmlbias    0.32 s (0.30 to 0.33)    0.03 s (0.02 to 0.05)
 eph_c2m_x1     7.14 s (5.00 to 7.17)    1.70 s (1.52 to 1.70)
 eph_m2c_x1     4.32 s (2.81 to 4.55)    1.92 s (1.63 to 2.08)
 =============  =======================  =======================
+
+The row cells added later were timed once each on one core (``taskset -c 7``)
+with ``make pin-access`` on the LEF of commit 8e92b68. eph_inv_x4 took 0.04 s
+of CPU, eph_buf_x2 0.05 s, eph_tie 0.01 s, each filler 0.01 s or less, and
+eph_m2c_x2 1.59 s, against 2.56 s for eph_m2c_x1 and 2.72 s for eph_c2m_x1 in
+the same pass.
 
 Most of the time goes into the router's checks of pairs of access points on
 neighbouring pins, each over the cell's shapes within 3 um of both. The CML

@@ -66,14 +66,17 @@ measured them on the extracted cells in the CI run that `doc/ci_budget.rst`
 records. A row with PVT points gives the range over its nine points at each
 corner, and the mismatch row the range over its 20 samples.
 
-| Row | Limit | tt | ss |
-|---|---|---|---|
-| c2m_skew | at most 30 ps | 6.0 ps | 4.5 ps |
-| c2m_dcd | at most 20 ps | 4.0 ps | 5.7 ps |
-| c2m_swing | 200 to 450 mV | 260 to 343 mV | 255 to 334 mV |
-| m2c_input_balance | at most 1.2 | 1.001 | 1.004 |
-| m2c_duty | 45 to 55 % | 52.4 % | 48.4 % |
-| m2c_duty_mismatch | 40 to 60 % | 49.7 to 55.0 % | |
+| Row | Cell | Limit | tt | ss |
+|---|---|---|---|---|
+| c2m_skew | eph_c2m_x1 | at most 30 ps | 6.0 ps | 4.5 ps |
+| c2m_dcd | eph_c2m_x1 | at most 20 ps | 4.0 ps | 5.7 ps |
+| c2m_swing | eph_c2m_x1 | 200 to 450 mV | 260 to 343 mV | 255 to 334 mV |
+| m2c_input_balance | eph_m2c_x1 | at most 1.2 | 1.001 | 1.004 |
+| m2c_input_balance | eph_m2c_x2 | at most 1.2 | 1.003 | 1.008 |
+| m2c_duty | eph_m2c_x1 | 45 to 55 % | 52.4 % | 48.4 % |
+| m2c_duty | eph_m2c_x2 | 45 to 55 % | 52.5 % | 47.7 % |
+| m2c_duty_mismatch | eph_m2c_x1 | 40 to 60 % | 49.7 to 55.0 % | |
+| m2c_duty_mismatch | eph_m2c_x2 | 40 to 60 % | 49.8 to 55.9 % | |
 
 The least tail-node voltage of eph_c2m_x1 during a transition of A is 0.37 V at
 tt and 0.28 V at ss, and 0.22 V at the lowest of all points (ss, -55 C,
@@ -249,10 +252,12 @@ Run the tests, which first sets up the pinned Python packages of
 After a change to a cell description, `make update-lef` copies the rebuilt LEF
 over the committed one, and `make update-lib` does the same for the Liberty and
 renews the Verilog delays. `make compare` and `make tail-stack` rewrite the
-kit comparison and the tables of the tail-stack study. `make datasheets`
-rewrites the datasheets after a `signoff run`, whose figures they quote, and
-stops if that run did not read the cells as now built. The CI job, `.ci/run`, installs the system packages it
-needs, runs both commands above and then the sign-off.
+kit comparison and the tables of the tail-stack study, and `make compare`
+stops if a cell of ours that the comparison names is not built. `make
+datasheets` rewrites the datasheets after a `signoff run`, whose figures they
+quote, and stops if that run did not read the cells as now built. The CI job,
+`.ci/run`, installs the system packages it needs, runs both commands above and
+then the sign-off.
 
 ## Adding a cell
 

@@ -86,7 +86,7 @@ The static power is all that the supply delivers with the inputs still, tail and
 
 ## Specification
 
-The figures were measured by `signoff run signoff/eph.toml` (signoff 1.6c, verdict PARTIAL) on the extracted cell, whose GDS hashed to 0615904244e8 in that run. A row that the run did not measure stays open in `signoff/pending`.
+The figures were measured by `signoff run signoff/eph.toml` (signoff 1.6c, verdict OPEN) on the extracted cell, whose GDS hashed to 0615904244e8 in that run. A row that the run did not measure stays open in `signoff/pending`.
 
 | Row | Limit | Least | Greatest | Status |
 |---|---|---|---|---|

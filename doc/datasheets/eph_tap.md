@@ -23,7 +23,7 @@ Function: none, the cell has no logic.
 
 ## Devices
 
-None: the cell holds the rings and rail contacts only.
+None. The layout draws Activ, Cont, Metal1, pSD and NWell only.
 
 ## Static power
 
