@@ -23,9 +23,6 @@ constexpr Nm o1_strap = 1260;
 constexpr Nm vbn_strap = 1680;
 constexpr Nm ref_landing = 2940;
 constexpr Nm o1_run = 2100;                  // Metal3, below the VBN track
-constexpr Nm pmos_bottom = 3990;
-constexpr Nm pmos_gate_y = 3680;
-constexpr Nm pmos_strap = 4620;
 
 // Resistor rows and the Metal3 tracks above the VBN track, 0.48 um apart so
 // that a Via2 pad on one track clears a wire on the next

@@ -1,13 +1,11 @@
 // Filler of two sites: rails, NWell and pSD bands, no device and no tie ring
 #include "library.hpp"
+#include "parts.hpp"
 
 namespace eph::cells {
 
 BuiltCell eph_fill_2() {
-    CellBuilder cell("eph_fill_2", 2, "CORE SPACER", Frame::plain);
-    cell.port("VDD", Direction::inout, Use::power);
-    cell.port("VSS", Direction::inout, Use::ground);
-    return cell.finish();
+    return filler("eph_fill_2", 2);
 }
 
 namespace {

@@ -15,9 +15,6 @@ using sg13g2::Metal3;
 // The pairs' drains on slim straps, 0.42 um apart
 constexpr Nm x_strap = 1260;
 constexpr Nm out_strap = 1680;
-constexpr Nm pmos_bottom = 3990;
-constexpr Nm pmos_gate_y = 3680;
-constexpr Nm pmos_strap = 4620;
 constexpr Nm half_pin = 130;
 // First Metal1 track of each input pin, below the input runs
 constexpr int input_pin_track = 2;  // 0.84 um

@@ -137,4 +137,11 @@ std::vector<PlacedResistor> vbn_filter(CellBuilder& cell, Nm x) {
     return units;
 }
 
+BuiltCell filler(const std::string& name, int sites) {
+    CellBuilder cell(name, sites, "CORE SPACER", Frame::plain);
+    cell.port("VDD", Direction::inout, Use::power);
+    cell.port("VSS", Direction::inout, Use::ground);
+    return cell.finish();
+}
+
 }  // namespace eph::cells

@@ -17,6 +17,12 @@ inline constexpr Nm high_strap = 1560;
 inline constexpr Nm slim = 200;       // Metal2 straps of a pair's three nets
 inline constexpr Nm half_wire = 150;  // Metal2 risers and straps are 0.3 um wide
 
+// PMOS row of the CML mirror loads: device bottoms, the gate row that joins
+// each mirror and the drain straps above it
+inline constexpr Nm pmos_bottom = 3990;
+inline constexpr Nm pmos_gate_y = 3680;
+inline constexpr Nm pmos_strap = 4620;
+
 // rppd units
 inline constexpr Nm resistor_row = 4830;
 inline constexpr Nm unit_length = 2600;
@@ -74,6 +80,10 @@ CmlTail cml_tail(CellBuilder& cell, Nm x);
 // so that each half feeds a pair of its own. Each half is strapped at low_strap
 // over its own drains only, and the caller draws the rest of each net.
 CmlTail split_tail(CellBuilder& cell, Nm x, const std::string& left_drain, const std::string& right_drain);
+
+// Filler of the given sites: the plain frame's rails, wells and implants and
+// no device
+BuiltCell filler(const std::string& name, int sites);
 
 // Local VBN filter: four rppd units in series from VBN to vbf in the resistor
 // row, the first body starting at x. VBN drops onto the first head from the
