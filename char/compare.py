@@ -16,6 +16,7 @@ import tomllib
 from pathlib import Path
 
 from char import liberty, setup
+from checks.library import cells as library_cells
 
 SLEW = 1            # 0.05 ns
 LOADS = (1, 2, 3)   # 4, 12 and 30 fF
@@ -91,8 +92,8 @@ def chosen(every, names):
 
 def listed(config=setup.CONFIG):
     try:
-        return tomllib.loads(Path(config).read_text()).get("library", {}).get("cells", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        return library_cells(config)
+    except (OSError, ValueError) as error:
         raise CompareError(f"{config}: {error}") from None
 
 
