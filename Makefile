@@ -10,9 +10,12 @@ CHAR_INPUTS := $(wildcard char/*.py) char/kit_cells.toml $(wildcard cells/*/*.to
 
 all: cells char
 
-# Generator, rebuilt by its own Makefile when a source changes
+# Generator, rebuilt by its own Makefile object by object, on every core that
+# this process may use, when a source changes
+JOBS ?= $(shell nproc)
+
 $(EPHGEN): FORCE
-	$(MAKE) -C gen BUILD=../$(BUILD)/gen
+	$(MAKE) -C gen -j$(JOBS) BUILD=../$(BUILD)/gen
 
 # GDS and LEF of every cell, written under build/. Old LEF goes first, so that
 # a file that the generator no longer writes is not copied back by update-lef.
@@ -85,7 +88,7 @@ $(VENV)/ready: tests/requirements.txt
 	touch $@
 
 test: cells char
-	$(MAKE) -C gen BUILD=../$(BUILD)/gen test
+	$(MAKE) -C gen -j$(JOBS) BUILD=../$(BUILD)/gen test
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m checks.hardening
 	$(PYTHON) -m char.specify --check
