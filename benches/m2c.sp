@@ -17,33 +17,47 @@ Xdut_x2 INP_x2 INN_x2 Z_x2 VBN_x2 VDD 0 eph_m2c_x2
 Cz_x2 Z_x2 0 10f
 
 .control
-tran 1p 9.2n 0 2p
+* Only the vectors that the measures read are kept, which saves time. A
+* measure of any other vector fails until it is added here.
+save v(VDD) v(Z_x1) i(Vp_x1) i(Vn_x1) v(Z_x2) i(Vp_x2) i(Vn_x2)
+
+* Keep the 2 ps limit. At 3 ps the capacitances move by about 0.15 %, mostly
+* from integ's Simpson's rule over the short steps after each input edge. The
+* run stops 0.2 ns after Z's fifth rise at ss, the last edge timed.
+tran 1p 4.7n 0 2p
 let half = v(VDD)[0] / 2
 
 * Each cell's figures follow a line that names it
 foreach size x1 x2
   echo CELL eph_m2c_$size
 
-  * Z is judged at VDD/2, and the duty cycle is its high time over four periods after five to settle
-  meas tran first when v(Z_$size)=$&half rise=5
-  meas tran last when v(Z_$size)=$&half rise=9
-  meas tran fall5 when v(Z_$size)=$&half fall=5
-  meas tran fall6 when v(Z_$size)=$&half fall=6
-  meas tran fall7 when v(Z_$size)=$&half fall=7
-  meas tran fall8 when v(Z_$size)=$&half fall=8
-  meas tran rise6 when v(Z_$size)=$&half rise=6
-  meas tran rise7 when v(Z_$size)=$&half rise=7
-  meas tran rise8 when v(Z_$size)=$&half rise=8
-  let duty = (fall5 - first + fall6 - rise6 + fall7 - rise7 + fall8 - rise8) / (last - first) * 100
+  * Z is judged at VDD/2, and the duty cycle is its high time over its first
+  * four periods. The bias cells start from their operating point, so these
+  * give the duty cycle of later periods within 0.03 point.
+  meas tran first when v(Z_$size)=$&half rise=1
+  meas tran last when v(Z_$size)=$&half rise=5
+  meas tran fall1 when v(Z_$size)=$&half fall=1
+  meas tran fall2 when v(Z_$size)=$&half fall=2
+  meas tran fall3 when v(Z_$size)=$&half fall=3
+  meas tran fall4 when v(Z_$size)=$&half fall=4
+  meas tran rise2 when v(Z_$size)=$&half rise=2
+  meas tran rise3 when v(Z_$size)=$&half rise=3
+  meas tran rise4 when v(Z_$size)=$&half rise=4
+  let duty = (fall1 - first + fall2 - rise2 + fall3 - rise3 + fall4 - rise4) / (last - first) * 100
   echo duty_pct = $&duty
 
   * Input capacitance as the charge that each input draws over its 200 mV step,
   * from the start of one edge to the start of the next, while the other input
   * makes the complementary step
-  meas tran q_inp_rise integ i(Vp_$size) from=5.19n to=5.69n
-  meas tran q_inn_fall integ i(Vn_$size) from=5.19n to=5.69n
-  meas tran q_inp_fall integ i(Vp_$size) from=5.69n to=6.19n
-  meas tran q_inn_rise integ i(Vn_$size) from=5.69n to=6.19n
+  * The charges settle more slowly than Z, so the windows lie in the third
+  * period, within 0.013 % of later periods. Keep every window clear of 1.86,
+  * 3.73 and 7.45 ns, the powers of two in seconds. There the resolution of
+  * double-precision times coarsens, integ regroups its Simpson steps, and a
+  * capacitance moves by up to 0.09 %.
+  meas tran q_inp_rise integ i(Vp_$size) from=2.19n to=2.69n
+  meas tran q_inn_fall integ i(Vn_$size) from=2.19n to=2.69n
+  meas tran q_inp_fall integ i(Vp_$size) from=2.69n to=3.19n
+  meas tran q_inn_rise integ i(Vn_$size) from=2.69n to=3.19n
   let inp_rise_ff = abs(q_inp_rise) / 0.2 * 1e15
   let inn_fall_ff = abs(q_inn_fall) / 0.2 * 1e15
   let inp_fall_ff = abs(q_inp_fall) / 0.2 * 1e15
