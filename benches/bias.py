@@ -20,8 +20,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from analysis import AnalysisError, phase_margin, read_columns, settle_time  # noqa: E402
 
 RAMP_NS = 10
-STOP_NS = 210
+# The settle check wants the last tenth of the run inside the band, so a 130 ns
+# run reads settling times up to 108 ns, past the row's limit of 100 ns
+STOP_NS = 130
 BAND = 0.05
+
+# The direct solve of the operating point fails at many PVT points, and gmin
+# stepping after it can take far longer than from the start, so every deck skips it
+OPTIONS = ".options noopiter"
 
 
 class BenchError(Exception):
@@ -74,27 +80,31 @@ def simulate(folder, name, lines):
 
 
 def tail_current(folder, common, count):
-    out = simulate(folder, f"dc{count}", common + ["Vdd VDD 0 {vdd}", "XB VBN VDD 0 eph_cmlbias", *loads(count, "VDD"),
-                                                 ".control", "op", "let tail = i(Vss0) * 1e6", "echo TAIL $&tail", ".endc"])
+    """Tail current in uA at the operating point, from a run that then ramps the supply and writes the start-up for start_time."""
+    # One run for both saves loading the models and cells a second time. The
+    # operating point takes the supply's dc value and the transient its ramp.
+    lines = common + [OPTIONS, f"Vdd VDD 0 dc {{vdd}} pwl(0 0 {RAMP_NS}n {{vdd}})", "XB VBN VDD 0 eph_cmlbias",
+                      *loads(count, "VDD"), ".control", "op", "let tail = i(Vss0) * 1e6", "echo TAIL $&tail",
+                      f"tran 0.1n {STOP_NS}n 0 0.5n", f"wrdata start{count}.txt i(Vss0)", ".endc"]
+    (folder / f"start{count}.txt").unlink(missing_ok=True)
+    out = simulate(folder, f"supply{count}", lines)
     found = re.findall(r"(?m)^TAIL (\S+)$", out)
     try:
         return float(found[0])
     except (IndexError, ValueError):
-        raise BenchError(f"dc{count}: the tail current was not printed") from None
+        raise BenchError(f"supply{count}: the tail current was not printed") from None
 
 
-def start_time(folder, common, count):
-    lines = common + [f"Vdd VDD 0 pwl(0 0 {RAMP_NS}n {{vdd}})", "XB VBN VDD 0 eph_cmlbias", *loads(count, "VDD"),
-                      ".control", f"tran 0.1n {STOP_NS}n 0 0.5n", "wrdata start.txt i(Vss0)", ".endc"]
-    (folder / "start.txt").unlink(missing_ok=True)
-    simulate(folder, f"start{count}", lines)
-    rows = read_columns(folder / "start.txt", 1)
+def start_time(folder, count):
+    """Settling time in ns after the ramp, from the start-up that tail_current wrote."""
+    rows = read_columns(folder / f"start{count}.txt", 1)
     return settle_time([row[0] for row in rows], [row[1] for row in rows], RAMP_NS * 1e-9, BAND) * 1e9
 
 
 def margin(folder, common, count):
-    lines = common + ["Vdd VDD 0 {vdd}", "Vinj inj 0 dc 0 ac 1", "XB VBN VDD 0 inj eph_cmlbias_loop", *loads(count, "VDD"),
-                      ".control", "op", "ac dec 40 1k 20G", "let gain = -v(xb.rep) / v(xb.rep_loop)",
+    # The sweep's own operating point serves, so no op runs ahead of it
+    lines = common + [OPTIONS, "Vdd VDD 0 {vdd}", "Vinj inj 0 dc 0 ac 1", "XB VBN VDD 0 inj eph_cmlbias_loop",
+                      *loads(count, "VDD"), ".control", "ac dec 40 1k 20G", "let gain = -v(xb.rep) / v(xb.rep_loop)",
                       "let gain_re = real(gain)", "let gain_im = imag(gain)", "wrdata loop.txt gain_re gain_im", ".endc"]
     (folder / "loop.txt").unlink(missing_ok=True)
     simulate(folder, f"loop{count}", lines)
@@ -116,7 +126,7 @@ def main():
     print(f"tail_ua = {currents[1]:.6g}")
     print(f"fanout_shift_pct = {abs(currents[8] / currents[1] - 1) * 100:.6g}")
     for count in (1, 8):
-        print(f"start_ns = {start_time(folder, common, count):.6g}")
+        print(f"start_ns = {start_time(folder, count):.6g}")
 
 
 if __name__ == "__main__":
