@@ -62,7 +62,7 @@ compare: char
 
 # eph_tie from both start states at every PVT point, on its extracted netlist
 tie-start: char
-	$(PYTHON) benches/tie.py
+	$(PYTHON) benches/tie.py --jobs $(JOBS)
 
 # The tail-stack study's tables, from the extracted eph_cmlbias
 tail-stack: char
@@ -89,10 +89,10 @@ $(VENV)/ready: tests/requirements.txt
 
 test: cells char
 	$(MAKE) -C gen -j$(JOBS) BUILD=../$(BUILD)/gen test
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 	$(PYTHON) -m checks.hardening
 	$(PYTHON) -m char.specify --check
-	$(PYTHON) benches/tie.py
+	$(PYTHON) benches/tie.py --jobs $(JOBS)
 
 test-gds: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests/test_gds.py

@@ -14,14 +14,13 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from analysis import AnalysisError, read_columns  # noqa: E402
-from char import setup  # noqa: E402
+from char import runner, setup  # noqa: E402
 
 CELL = "eph_tie"
 NETLIST = setup.ROOT / "build" / "extracted" / f"{CELL}.spice"
@@ -86,7 +85,13 @@ def ports(netlist):
     return names
 
 
-def deck(netlist, names, point, state):
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    name: str
+    text: str
+
+
+def deck(netlist, names, point, state, waves=WAVES):
     levels = STATES[state]
     node = lambda name: f"xdut.{name}" if name in INNER else name
     lines = [f"* {CELL} start-up from the {state} state at {point.name}: written by benches/tie.py",
@@ -103,7 +108,7 @@ def deck(netlist, names, point, state):
                   f"meas tran {name}_end find v({node(name)}) at={STOP_NS:g}n",
                   f"echo NODE {name} $&{name}_start $&{name}_late $&{name}_end"]
     lines += [f"meas tran supply_end find i(Vdd) at={STOP_NS:g}n", "echo SUPPLY $&supply_end",
-              f"wrdata {WAVES} " + " ".join(f"v({name})" for name in RAILS)]
+              f"wrdata {waves} " + " ".join(f"v({name})" for name in RAILS)]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -237,42 +242,44 @@ def worst(rows):
     return hi, lo, max(times, key=lambda one: one[0]) if times else None
 
 
-def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(setup.spiceinit())
-    (folder / WAVES).unlink(missing_ok=True)
-    (folder / "tie.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "tie.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "tie.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed on {folder / 'tie.sp'}; see tie.out")
-    return done.stdout
-
-
-def run(netlist, out, chosen):
+def run(netlist, out, chosen, jobs=None):
     """([(point, state, values)], [fault lines]) of each chosen point's operating point, state "dc", and its runs
     from both states. values holds each node's level, start, late and end level under the transients, the supply
     current at the end and, under "settle", the times of settle_times()."""
     names = ports(netlist)
-    netlist = Path(netlist).resolve()
-    rows, found = [], []
+    netlist, out = Path(netlist).resolve(), Path(out).resolve()
+
+    # Decks, each transient writing its waveforms into a folder of its own
+    planned = []
     for point in chosen:
-        try:
-            levels = read_dc(simulate(Path(out) / point.folder / "dc", dc_deck(netlist, names, point)))
-        except BenchError as error:
-            raise BenchError(f"{point.name}, operating point: {error}") from None
-        rows.append((point, "dc", levels))
-        found += [f"{point.name}, operating point: {fault}" for fault in dc_faults(levels, point.vdd)]
+        planned.append((point, "dc", Deck(f"{point.folder}_dc", dc_deck(netlist, names, point))))
         for state in STATES:
-            folder = Path(out) / point.folder / state
-            text = simulate(folder, deck(netlist, names, point, state))
+            waves = out / point.folder / state / WAVES
+            waves.parent.mkdir(parents=True, exist_ok=True)
+            waves.unlink(missing_ok=True)
+            planned.append((point, state, Deck(f"{point.folder}_{state}", deck(netlist, names, point, state, waves))))
+
+    try:
+        printed = runner.run_all([one for *_, one in planned], out / "runs", jobs or len(os.sched_getaffinity(0)), "tie bench")
+    except runner.RunError as error:
+        raise BenchError(str(error)) from None
+
+    rows, found = [], []
+    for point, state, one in planned:
+        if state == "dc":
             try:
-                values = {**read(text, state), "settle": settle_times(folder / WAVES, point.vdd, state)}
+                levels = read_dc(printed[one.name])
             except BenchError as error:
-                raise BenchError(f"{point.name}, {state} start: {error}") from None
-            rows.append((point, state, values))
-            found += [f"{point.name}, {state} start: {fault}" for fault in faults(values, point.vdd, state)]
+                raise BenchError(f"{point.name}, operating point: {error}") from None
+            rows.append((point, "dc", levels))
+            found += [f"{point.name}, operating point: {fault}" for fault in dc_faults(levels, point.vdd)]
+            continue
+        try:
+            values = {**read(printed[one.name], state), "settle": settle_times(out / point.folder / state / WAVES, point.vdd, state)}
+        except BenchError as error:
+            raise BenchError(f"{point.name}, {state} start: {error}") from None
+        rows.append((point, state, values))
+        found += [f"{point.name}, {state} start: {fault}" for fault in faults(values, point.vdd, state)]
     return rows, found
 
 
@@ -281,12 +288,15 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(NETLIST))
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--corners", nargs="*", help="corners of the sign-off configuration (default: all)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs takes 1 or more")
     corners = [corner for corner in setup.corners() if not args.corners or corner.name in args.corners]
     if not corners or (args.corners and len(corners) != len(args.corners)):
         sys.exit("tie bench: a corner asked for is not in the sign-off configuration")
     try:
-        rows, found = run(args.netlist, args.out, points(corners))
+        rows, found = run(args.netlist, args.out, points(corners), args.jobs)
         (hi_gap, hi_where), (lo_end, lo_where), latest = worst(rows)
     except BenchError as error:
         sys.exit(f"tie bench: {error}")

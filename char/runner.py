@@ -15,8 +15,8 @@ class RunError(Exception):
     pass
 
 
-def run_all(decks, folder, workers):
-    """{deck name: printed text}. Raises RunError for the first run that fails."""
+def run_all(decks, folder, workers, label="char"):
+    """{deck name: printed text}. Raises RunError for the first run that fails. label starts each progress line."""
     folder = Path(folder)
     free = queue.Queue()
     for number in range(workers):
@@ -41,7 +41,7 @@ def run_all(decks, folder, workers):
             raise RunError(f"ngspice failed on {deck.name} (exit {result.returncode}); see {place / (deck.name + '.out')}")
         with lock:
             done[0] += 1
-            print(f"char: {done[0]} of {len(decks)} runs done, {deck.name} took {time.monotonic() - begun:.1f} s, "
+            print(f"{label}: {done[0]} of {len(decks)} runs done, {deck.name} took {time.monotonic() - begun:.1f} s, "
                   f"{time.monotonic() - started:.0f} s in all", flush=True)
         return deck.name, result.stdout
 
