@@ -287,3 +287,65 @@ them with the same or a stronger bound, so those project rows are gone.
        which refuses any device. The kit's DRC and abutment pass on them in
        ``signoff run``, and ``tests/test_fillers.py`` shows that OpenROAD's
        filler_placement leaves no site empty.
+
+Findings R31 to R34
+-------------------
+
+The third review measured CI at commit c829fcc on two cores and read the
+plan's budget lines against measured runs. These are its findings on the CI
+budget. The CI budget page gives every figure below with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 9 28 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R31
+     - CI took 2710 s on two cores with the row cells alone, and
+       ``signoff run`` 1826 s against its 20 minutes. The m2c_swap fault named
+       the whole logic check, and every fault's build recompiled the generator
+       in one g++ call.
+     - serious
+     - The fault names its item, the generator builds object by object, the
+       m2c and bias benches simulate no longer than their figures need,
+       pytest and the tie bench use both cores, and CI prints the processor
+       time of each step.
+     - The run of ``.ci/run`` on a clean clone of fe54e7d held to two cores,
+       1664 s in all with ``signoff run`` at 889 s and the six faults caught
+       in 59 s. Every figure of the changed benches moved by less than a
+       tenth of its test's tolerance against the run of c829fcc.
+   * - R32
+     - The signoff line cannot hold the critical-charge study, whose search
+       needs about 60 runs a case.
+     - serious
+     - Each case screens at the specification's charge, bisects only at the
+       time of least margin, starts from a stored point and stops one sampling
+       edge after the strike. The line is set from measured runs.
+     - The strike runs of ``studies/run_costs.py`` and the budget built on
+       them. With the flip-flop as fingers the study needs 194 minutes on two
+       cores, so the budget stays over, listed as ``library:ci:budget``. The
+       study itself comes with its bench (``eph:spec:qcrit_*``).
+   * - R33
+     - 254 ns of the extracted block at the m2c bench's rate would take over
+       20 minutes a corner.
+     - serious
+     - The run starts from a stored point, and a coarser step limit is
+       justified once against a fine one.
+     - ``studies/run_costs.py`` times the extracted chain from a stored point
+       at 2 and 10 ps and gives the largest shift of Z's crossings between
+       them, 0.44 ps. The PRBS7 line is 10.2 minutes for both corners at
+       10 ps. The run itself comes with its bench (``eph:spec:demo_errors``),
+       which compares its own step limits once.
+   * - R34
+     - Setup and hold of the two macros are 1152 runs with 8 bisection steps
+       from scratch.
+     - serious
+     - Each bisection starts from its neighbouring grid point's answer with
+       half the steps.
+     - The budget's 576 runs at the measured cost of a setup trial on the
+       flip-flop's fingers, 37.4 minutes on two cores. The arcs come with the
+       macros (``library:liberty:toggle_table``).

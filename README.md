@@ -245,9 +245,15 @@ Liberty of both corners under `build/lib`):
     make
 
 Run the tests, which first sets up the pinned Python packages of
-`tests/requirements.txt` (pytest, klayout and gdstk) in `build/venv`:
+`tests/requirements.txt` (pytest, pytest-xdist, klayout and gdstk) in
+`build/venv`:
 
     make test
+
+Both commands use every core that the process may use, as `nproc` gives it.
+The generator compiles object by object with `make -j`, pytest runs on
+pytest-xdist's workers, and each ngspice run of char/ and of the tie bench
+takes one core.
 
 After a change to a cell description, `make update-lef` copies the rebuilt LEF
 over the committed one, and `make update-lib` does the same for the Liberty and
@@ -257,7 +263,15 @@ stops if a cell of ours that the comparison names is not built. `make
 datasheets` rewrites the datasheets after a `signoff run`, whose figures they
 quote, and stops if that run did not read the cells as now built. The CI job,
 `.ci/run`, installs the system packages it needs, runs both commands above and
-then the sign-off.
+then the sign-off, and prints the wall and processor time of each step.
+
+Two studies measure the CI budget. `build/venv/bin/python studies/run_costs.py`
+times single ngspice runs of the kinds that the parts still to come will make.
+`python3 studies/ci_times.py shims FOLDER` writes timing wrappers of signoff
+and its tools. With `FOLDER/bin` first on PATH, a run of `.ci/run` logs every
+tool that signoff starts, and `python3 studies/ci_times.py table FOLDER` adds
+the times up by check, bench and fault. `doc/ci_budget.rst` holds the figures
+of both.
 
 ## Adding a cell
 

@@ -90,7 +90,7 @@ The figures were measured by `signoff run signoff/eph.toml` (signoff 1.6c, verdi
 
 | Row | Limit | Least | Greatest | Status |
 |---|---|---|---|---|
-| m2c_duty | at least 45, at most 55 % | 48.44 at ss | 52.39 at tt | met |
-| m2c_duty_mismatch | at least 40, at most 60 % | 49.67 at tt sample 11 | 55 at tt sample 13 | met |
+| m2c_duty | at least 45, at most 55 % | 48.41 at ss | 52.38 at tt | met |
+| m2c_duty_mismatch | at least 40, at most 60 % | 49.66 at tt sample 11 | 54.99 at tt sample 13 | met |
 | m2c_input_balance | at most 1.2 ratio | 1.001 at tt | 1.004 at ss | met |
 | qcrit_m2c | at least 20 fC | | | not measured |

@@ -90,6 +90,6 @@ The figures were measured by `signoff run signoff/eph.toml` (signoff 1.6c, verdi
 
 | Row | Limit | Least | Greatest | Status |
 |---|---|---|---|---|
-| m2c_duty | at least 45, at most 55 % | 47.72 at ss | 52.54 at tt | met |
-| m2c_duty_mismatch | at least 40, at most 60 % | 49.83 at tt sample 11 | 55.88 at tt sample 15 | met |
+| m2c_duty | at least 45, at most 55 % | 47.69 at ss | 52.52 at tt | met |
+| m2c_duty_mismatch | at least 40, at most 60 % | 49.82 at tt sample 11 | 55.87 at tt sample 15 | met |
 | m2c_input_balance | at most 1.2 ratio | 1.003 at tt | 1.008 at ss | met |
