@@ -81,8 +81,10 @@ Every gate, specification point and sample count stayed as it was. These are
 the changes and what each saved.
 
 * The generator builds object by object with ``make -j``. signoff copies the
-  project for each fault with the modification times of every file, so the
-  copy's ``make cells`` recompiles only the sources that the patch touched.
+  project for each fault with the modification times of every file
+  (``shutil.copy2``), so the copy's ``make cells`` recompiles only the sources
+  that the patch touched. In the run above each fault's build log shows one
+  or two objects compiled, the patched sources and no other.
   Each fault's build took one g++ call of about 65 s before, and the six
   builds with their checks now take 5 to 40 s of processor time each.
 * The m2c_swap fault names the item that catches it,

@@ -223,3 +223,20 @@ def test_a_tie_without_its_start_stage_fails_from_the_wrong_state(tmp_path):
     assert any(fault.startswith("tt 25 C 1.2 V, wrong start: HI ends at") for fault in found), found
     # The operating point and the right state hold, so only the start from the wrong state finds it
     assert all("wrong start" in fault for fault in found), found
+
+
+def test_a_run_that_ngspice_refuses_fails_with_its_deck(tmp_path):
+    text = NETLIST.read_text()
+    line = re.search(r"(?m)^X\S+ LO b VSS VSS sg13_lv_nmos .*$", text)
+    assert line, "no NMOS from LO to VSS with its gate on b in the extracted netlist"
+    copy = tmp_path / "eph_tie.spice"
+    copy.write_text(text.replace(line[0], line[0].replace("sg13_lv_nmos", "nokit_nmos", 1)))
+    with pytest.raises(tie.BenchError, match="ngspice failed on tt_25C_1.2V_"):
+        tie.run(copy, tmp_path / "runs", [NOMINAL], jobs=1)
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_a_count_of_runs_below_one_or_garbled_fails(jobs):
+    with pytest.raises(SystemExit) as stopped:
+        tie.main(["--jobs", jobs])
+    assert stopped.value.code == 2
