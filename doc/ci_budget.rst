@@ -42,6 +42,13 @@ The characterisation step includes setting up the pinned Python packages and
 ``signoff extract``, whose processor time was 13 s. Its 60 ngspice runs took
 551 s on the two workers.
 
+A later run of ``.ci/run`` on a clean clone of e1e1d0d, whose tree differs from
+fe54e7d by the run-cost study, two tie bench tests, the documents and one
+pending row, held to two cores in the same way but without the timing
+wrappers, took 1541 s. Its steps took 21, 561, 155, 3 and 801 s of wall time
+from the generator on, and it ended with SIGNOFF OPEN and the six faults
+caught.
+
 Inside signoff run
 ------------------
 
@@ -54,7 +61,8 @@ for a core while the benches hold both.
 ==============================  ======  ===========  ==========
 Check, bench or fault           Runs    Processor    Check wall
 ==============================  ======  ===========  ==========
-spec, bench m2c                 22      619 s        828 s
+spec, all benches               100     1154 s       828 s
+spec, bench m2c                 22      619 s
 spec, bench bias                56      298 s
 spec, bench c2m                 20      235 s
 spec, bench layout              2       2 s
@@ -63,7 +71,8 @@ arcs                            32      124 s        353 s
 logic                           28      17 s         393 s
 drc                             3       33 s         83 s
 lvs and pex                     20      9 s          13 s
-faults, tail_cut                26      40 s         59 s
+faults, all                     54      81 s         59 s
+faults, tail_cut                26      40 s
 faults, via_past_edge           3       10 s
 faults, m2c_swap                13      8 s
 faults, bias_on_vdd             3       7 s
@@ -84,9 +93,9 @@ the changes and what each saved.
   project for each fault with the modification times of every file
   (``shutil.copy2``), so the copy's ``make cells`` recompiles only the sources
   that the patch touched. In the run above each fault's build log shows one
-  or two objects compiled, the patched sources and no other.
-  Each fault's build took one g++ call of about 65 s before, and the six
-  builds with their checks now take 5 to 40 s of processor time each.
+  or two objects compiled, the patched sources and no other. Each fault's
+  build took one g++ call of about 65 s before, and the six builds with their
+  checks now take 5 to 40 s of processor time each.
 * The m2c_swap fault names the item that catches it,
   ``logic:eph_m2c_x1/tt/liberty/Z``, so that signoff simulates eph_m2c_x1 alone
   in its copy. It ran the whole logic check on every cell with one job before,
@@ -95,14 +104,16 @@ the changes and what each saved.
 * The m2c bench times Z from its first rise and takes the input charges in the
   third period, and stops at 4.7 ns instead of 9.2 ns. Z needs no settling
   periods, since the bias cells start from their operating point, but the
-  input charges settle more slowly. One run cost 47 to 53 s of processor time
-  before and 28 s in the run above.
+  input charges settle more slowly. One run of the old deck cost 47 to 53 s
+  of processor time, timed outside the tree on one core with both decks run in
+  turn, and one run of the new deck cost 26 s there and 28 s in the run above.
 * The bias bench takes the tail current and the start-up from one run for
   each load count, stops the start-up at 130 ns instead of 210 ns, skips
   ngspice's direct solve of the operating point, which failed at most points
   and then stepped gmin slowly, and runs no operating point of its own ahead
-  of the loop sweep. Its 56 runs cost 455 s of processor time before, on one
-  otherwise busy core, and 298 s in the run above.
+  of the loop sweep. Its 56 runs of the old bench cost 455 s of processor
+  time, timed outside the tree on one core while other jobs ran, and 298 s in
+  the run above.
 * pytest runs on both cores with pytest-xdist, and ``benches/tie.py`` runs its
   54 decks through ``char/runner``, one ngspice run on each core.
 
