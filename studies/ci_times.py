@@ -22,36 +22,35 @@ COPIES = "/var/tmp/signoff-"
 # Deck and log stems of the models folders, by the check that runs them
 MODEL_CHECKS = {"logic": "logic", "bench": "logic", "arcs": "arcs", "leakage": "arcs"}
 
-WRAPPER = """#!/bin/bash
-# Timing wrapper of {name}, written by studies/ci_times.py
-depth=${{CI_TIMES_DEPTH:-0}}
-export CI_TIMES_DEPTH=$((depth + 1))
-times=$(mktemp)
+# Shell lines that time one command and append its record to the log
+TIMED = """times=$(mktemp)
 start=$(date +%s.%N)
 /usr/bin/time -q -f "%e %U %S" -o "$times" {real} "$@"
 code=$?
 read -r wall user system < "$times"
 rm -f "$times"
-last=${{*: -1}}
-printf '%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\n' "$depth" "${{SIGNOFF_DIR:-$PWD}}" {name} "${{last//[$'\\t\\n']/ }}" \\
+printf '%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\n' "$depth" "$place" {name} "${{job//[$'\\t\\n']/ }}" \\
     "$start" "$wall" "$user" "$system" "$code" >> "${{CI_TIMES_LOG:?}}"
 exit $code
 """
+
+WRAPPER = """#!/bin/bash
+# Timing wrapper of {name}, written by studies/ci_times.py
+depth=${{CI_TIMES_DEPTH:-0}}
+export CI_TIMES_DEPTH=$((depth + 1))
+place=${{SIGNOFF_DIR:-$PWD}}
+job=${{*: -1}}
+""" + TIMED
 
 SIGNOFF = """#!/bin/bash
 # Timing wrapper of signoff, written by studies/ci_times.py
 export PATH={tools}:$PATH
 export CI_TIMES_LOG={folder}/$1.tsv
 export CI_TIMES_DEPTH=0
-times=$(mktemp)
-start=$(date +%s.%N)
-/usr/bin/time -q -f "%e %U %S" -o "$times" {real} "$@"
-code=$?
-read -r wall user system < "$times"
-rm -f "$times"
-printf '%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\t%s\\n' whole "$PWD" signoff "$1" "$start" "$wall" "$user" "$system" "$code" >> "$CI_TIMES_LOG"
-exit $code
-"""
+depth=whole
+place=$PWD
+job=$1
+""" + TIMED
 
 
 class TimesError(Exception):
@@ -71,7 +70,8 @@ def shims(folder):
             if name == "signoff":
                 raise TimesError("signoff is not on PATH")
             continue
-        text = SIGNOFF.format(tools=folder / "tools", folder=folder, real=real) if name == "signoff" else WRAPPER.format(name=name, real=real)
+        text = (SIGNOFF.format(tools=folder / "tools", folder=folder, real=real, name=name) if name == "signoff"
+                else WRAPPER.format(name=name, real=real))
         wrapper = folder / ("bin" if name == "signoff" else "tools") / name
         wrapper.write_text(text)
         wrapper.chmod(0o755)

@@ -118,3 +118,12 @@ def test_a_wrapped_tool_logs_the_processor_time_that_its_parent_sees(tmp_path):
     assert record["user"] + record["system"] == pytest.approx(children, rel=0.2, abs=0.05)
     assert record["wall"] == pytest.approx(wall, rel=0.2, abs=0.1)
     assert record["depth"] == "0" and record["tool"] == "bash" and record["code"] == "0"
+
+
+def test_the_signoff_wrapper_logs_one_whole_run_of_its_subcommand(tmp_path):
+    bin_folder = ci_times.shims(tmp_path / "shims")
+    done = subprocess.run([str(bin_folder / "signoff"), "validate", "signoff/eph.toml"], cwd=Path(__file__).resolve().parent.parent,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    (record,) = ci_times.read(tmp_path / "shims" / "validate.tsv")
+    assert (record["depth"], record["tool"], record["job"], record["code"]) == ("whole", "signoff", "validate", "0")

@@ -211,14 +211,20 @@ def test_the_static_power_in_liberty_is_what_the_operating_point_draws(tmp_path,
     assert static_pw == pytest.approx(drawn_pw, rel=0.01), f"Liberty gives {static_pw:.4g} pW, the operating point {drawn_pw:.4g} pW"
 
 
-def test_a_tie_without_its_start_stage_fails_from_the_wrong_state(tmp_path):
-    # A planted fault on a copy of the netlist: MN1 takes its gate from HI, so
-    # that HI and LO hold each other and nothing sets them
+def with_pull_down_changed(folder, old, new):
+    """A copy of the extracted netlist whose NMOS from LO to VSS, gated by b, has old replaced by new."""
     text = NETLIST.read_text()
     line = re.search(r"(?m)^X\S+ LO b VSS VSS sg13_lv_nmos .*$", text)
     assert line, "no NMOS from LO to VSS with its gate on b in the extracted netlist"
-    copy = tmp_path / "eph_tie.spice"
-    copy.write_text(text.replace(line[0], line[0].replace(" LO b VSS ", " LO HI VSS ", 1)))
+    copy = folder / "eph_tie.spice"
+    copy.write_text(text.replace(line[0], line[0].replace(old, new, 1)))
+    return copy
+
+
+def test_a_tie_without_its_start_stage_fails_from_the_wrong_state(tmp_path):
+    # A planted fault on a copy of the netlist: MN1 takes its gate from HI, so
+    # that HI and LO hold each other and nothing sets them
+    copy = with_pull_down_changed(tmp_path, " LO b VSS ", " LO HI VSS ")
     rows, found = tie.run(copy, tmp_path / "runs", [NOMINAL])
     assert any(fault.startswith("tt 25 C 1.2 V, wrong start: HI ends at") for fault in found), found
     # The operating point and the right state hold, so only the start from the wrong state finds it
@@ -226,11 +232,7 @@ def test_a_tie_without_its_start_stage_fails_from_the_wrong_state(tmp_path):
 
 
 def test_a_run_that_ngspice_refuses_fails_with_its_deck(tmp_path):
-    text = NETLIST.read_text()
-    line = re.search(r"(?m)^X\S+ LO b VSS VSS sg13_lv_nmos .*$", text)
-    assert line, "no NMOS from LO to VSS with its gate on b in the extracted netlist"
-    copy = tmp_path / "eph_tie.spice"
-    copy.write_text(text.replace(line[0], line[0].replace("sg13_lv_nmos", "nokit_nmos", 1)))
+    copy = with_pull_down_changed(tmp_path, "sg13_lv_nmos", "nokit_nmos")
     with pytest.raises(tie.BenchError, match="ngspice failed on tt_25C_1.2V_"):
         tie.run(copy, tmp_path / "runs", [NOMINAL], jobs=1)
 
