@@ -20,6 +20,12 @@ BENCH_FIGURES = {
     "eph_c2m_x1": [("c2m", "tail_min_v", "The least tail-node voltage during a transition of A", "V")],
 }
 
+# Input drive of a cell's rows
+SPECIFICATION_NOTES = {
+    "eph_c2m_x1": "The c2m rows drive A with an ideal 0.05 ns ramp (20 to 80 %). "
+                  "Driven by a CMOS cell such as eph_buf_x2, A gives a larger c2m_dcd.",
+}
+
 
 def lef_pins(cell):
     """[(pin, direction, use)] in the LEF's order."""
@@ -170,7 +176,8 @@ def page(cell, corners, paths, run):
     if rows:
         lines += [f"The figures were measured by `signoff run signoff/eph.toml` (signoff {run.version}, verdict {run.verdict}) on the "
                   f"extracted cell, whose GDS hashed to {run.inputs[f'build/gds/{cell}.gds'][:12]} in that run. "
-                  "A row that the run did not measure stays open in `signoff/pending`.", "",
+                  "A row that the run did not measure stays open in `signoff/pending`."
+                  + (f" {SPECIFICATION_NOTES[cell]}" if cell in SPECIFICATION_NOTES else ""), "",
                   "| Row | Limit | Least | Greatest | Status |", "|---|---|---|---|---|"]
         for row, values in rows:
             limit = ", ".join(part for part in (f"at least {row['min']:g}" if "min" in row else "",

@@ -349,3 +349,22 @@ budget. The CI budget page gives every figure below with the run that made it.
      - The budget's 576 runs at the measured cost of a setup trial on the
        flip-flop's fingers, 37.4 minutes on two cores. The arcs come with the
        macros (``library:liberty:toggle_table``).
+
+Finding R35
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 9 28 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R35
+     - The c2m_dcd figures hold for an ideal 0.05 ns ramp on A, which the
+       documents did not say.
+     - moderate
+     - The README and the eph_c2m_x1 datasheet state A's drive.
+     - ``tests/test_datasheet.py`` finds the drive on the datasheet page.

@@ -3,6 +3,7 @@
 import klayout.db as db
 import pytest
 
+from cases import signoff_runs
 from char import datasheet, measured, setup
 
 CORNERS = setup.corners()
@@ -29,6 +30,17 @@ def test_a_tie_page_gives_its_constants_devices_and_static_power():
 def test_a_page_of_a_cell_that_a_row_names_needs_a_run():
     with pytest.raises(measured.MeasuredError, match="names eph_c2m_x1, and no signoff run"):
         datasheet.page("eph_c2m_x1", CORNERS, LIBRARIES, None)
+
+
+def test_the_c2m_page_gives_the_drive_of_a_ahead_of_its_rows(tmp_path):
+    logs = {"c2m/tt": "tail_min_v = 0.36\n", "c2m/ss": "tail_min_v = 0.28\n"}
+    _, folder = signoff_runs.write(tmp_path, logs=logs)
+    text = datasheet.page("eph_c2m_x1", CORNERS, LIBRARIES, measured.load(folder))
+    section = text.split("## Specification", 1)[1]
+    drive = ("The c2m rows drive A with an ideal 0.05 ns ramp (20 to 80 %). "
+             "Driven by a CMOS cell such as eph_buf_x2, A gives a larger c2m_dcd.")
+    assert drive in section and section.index(drive) < section.index("| c2m_dcd |")
+    assert drive not in datasheet.page("eph_tie", CORNERS, LIBRARIES, None)
 
 
 def test_drawn_layers_of_a_written_layout(tmp_path):

@@ -63,8 +63,10 @@ so it is the faster of the two above about 12 fF.
 
 The table gives the figures of these rows as `signoff run signoff/eph.toml`
 measured them on the extracted cells in the CI run that `doc/ci_budget.rst`
-records. A row with PVT points gives the range over its nine points at each
-corner, and the mismatch row the range over its 20 samples.
+records. The c2m rows drive A with an ideal 0.05 ns ramp (20 to 80 %).
+Driven by a CMOS cell such as eph_buf_x2, A gives a larger c2m_dcd. A row
+with PVT points gives the range over its nine points at each corner, and the
+mismatch row the range over its 20 samples.
 
 | Row | Cell | Limit | tt | ss |
 |---|---|---|---|---|

@@ -86,7 +86,7 @@ The static power is all that the supply delivers with the inputs still, tail and
 
 ## Specification
 
-The figures were measured by `signoff run signoff/eph.toml` (signoff 1.6c, verdict OPEN) on the extracted cell, whose GDS hashed to 294b27925306 in that run. A row that the run did not measure stays open in `signoff/pending`.
+The figures were measured by `signoff run signoff/eph.toml` (signoff 1.6c, verdict OPEN) on the extracted cell, whose GDS hashed to 294b27925306 in that run. A row that the run did not measure stays open in `signoff/pending`. The c2m rows drive A with an ideal 0.05 ns ramp (20 to 80 %). Driven by a CMOS cell such as eph_buf_x2, A gives a larger c2m_dcd.
 
 | Row | Limit | Least | Greatest | Status |
 |---|---|---|---|---|
